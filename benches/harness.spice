@@ -31,9 +31,5 @@ Rc0 c0 comp_code0 {rcode}
 Xref vdd 0 vref ptat_code5 ptat_code4 ptat_code3 ptat_code2 ptat_code1 ptat_code0
 + comp_code3 comp_code2 comp_code1 comp_code0 hemcurve_ref
 
-* OPERATING POINT GUESS
-* Without it the operating point falls back to source stepping, about 45 s against 2 s.
-.nodeset v(xref.vgp)={vdd-0.55} v(xref.na)=0.61 v(xref.nb)=0.61 v(vref)=0.6
-
 * MONITOR INPUT, 5 PF
 Xload vref 0 cap_cmim w=57.5u l=57.5u

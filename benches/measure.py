@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -187,6 +188,66 @@ def environment_number(name):
     return spice_number(text)
 
 
+# WORKING-STATE REFERENCE
+# The start-up transient carries no nodeset, and at some crossings (ss, 1.32 V, 0 C) an op without one finds no
+# solution. The reference op is therefore a deck of its own: the transient deck's circuit and corner, its
+# transient and control lines dropped, and the working-state guess added.
+
+OP_GUESS = Path(__file__).resolve().parent / "op_guess.spice"
+OSDI_FILES = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+# The same reading of an ngspice log as signoff's, so a run that signoff would void fails here too.
+NGSPICE_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|Could not find include file|Warning from checkvalid|"
+    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit")
+
+
+def reference_deck(transient_deck):
+    lines = transient_deck.splitlines()
+    if not lines or not any(line.lower().startswith(".tran") for line in lines):
+        raise MeasureError("the start-up deck has no .tran line")
+    if not any(line.lower().startswith(".control") for line in lines):
+        raise MeasureError("the start-up deck has no control section")
+    circuit = []
+    for line in lines:
+        lowered = line.strip().lower()
+        if lowered.startswith(".control"):
+            break
+        if lowered.startswith(".tran") or lowered == ".end":
+            continue
+        circuit.append(line)
+    return "\n".join(circuit + [f'.include "{OP_GUESS}"', ".control", "op", "wrdata oppoint.dat v(vref)", ".endc",
+                                ".end"]) + "\n"
+
+
+def spiceinit_text():
+    osdi = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    return "\n".join(lines + [f"osdi '{osdi / name}.osdi'" for name in OSDI_FILES]) + "\n"
+
+
+def run_reference(folder):
+    deck = folder / "run.sp"
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {deck}: {error}") from None
+    (folder / "oppoint.dat").unlink(missing_ok=True)
+    (folder / "reference.sp").write_text(reference_deck(text))
+    init = folder / "reference_init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text(spiceinit_text())
+    done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL, env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
+    log = done.stdout + done.stderr
+    (folder / "reference.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
+    if errors or done.returncode != 0:
+        raise MeasureError(f"the reference op failed ({errors[0] if errors else f'exit {done.returncode}'});"
+                           f" see {folder / 'reference.log'}")
+
+
 # COMMANDS
 
 def command_settle():
@@ -215,7 +276,12 @@ def command_pm():
     print(f"ugf_hz = {ugf:.6g}")
 
 
-COMMANDS = {"settle": command_settle, "pm": command_pm}
+def command_startup():
+    run_reference(work_folder())
+    command_settle()
+
+
+COMMANDS = {"settle": command_settle, "startup": command_startup, "pm": command_pm}
 
 
 def main(argv):

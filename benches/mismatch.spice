@@ -1,6 +1,7 @@
 hemcurve-ref output before trim, mid codes
 .include ../spice/hemcurve_ref.spice
 .include harness.spice
+.include op_guess.spice
 
 .control
 op

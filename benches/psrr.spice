@@ -1,6 +1,7 @@
 hemcurve-ref supply rejection at DC
 .include ../spice/hemcurve_ref.spice
 .include harness.spice
+.include op_guess.spice
 
 .control
 op

@@ -1,5 +1,6 @@
 hemcurve-ref amplifier loop, Tian probe at vgp
 .include harness.spice
+.include op_guess.spice
 
 * DUT WITH THE LOOP BROKEN
 * The harness's hemcurve_ref is replaced by the same leaves with a probe between hc_amp and vgp.

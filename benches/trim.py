@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,10 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, box_tc_ppm, nearest_code, read_columns, spice_number  # noqa: E402
+from measure import (  # noqa: E402
+    NGSPICE_ERROR, MeasureError, box_tc_ppm, nearest_code, read_columns, spice_number, spiceinit_text)
 
 ROOT = Path(__file__).resolve().parents[1]
 HARNESS = ROOT / "benches" / "harness.spice"
+OP_GUESS = ROOT / "benches" / "op_guess.spice"
 DEFAULT_TOP = ROOT / "spice" / "hemcurve_ref.spice"
 
 TARGET_V = 0.600
@@ -28,20 +29,12 @@ CROSS_CHECK_V = 1e-4  # op tolerance, a tenth of one LSB
 OP_TOLERANCES = ".option reltol=1e-6 vntol=1e-9"
 WORKING_RANGE_V = (0.5, 0.7)  # outside it an operating point found a dead state of the core
 
-OSDI_FILES = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 CORNER_SECTIONS = {
     "tt": {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"},
     "ss": {"MOSlv": "mos_ss", "MOShv": "mos_ss", "RES": "res_wcs", "CAP": "cap_wcs", "HBT": "hbt_wcs", "DIO": "dio_ss"},
     "ff": {"MOSlv": "mos_ff", "MOShv": "mos_ff", "RES": "res_bcs", "CAP": "cap_bcs", "HBT": "hbt_bcs", "DIO": "dio_ff"},
 }
 CORNER_VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
-
-# Same reading of an ngspice log as signoff's, so a run that signoff would void fails here too.
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|Could not find include file|Warning from checkvalid|"
-    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit")
 
 
 class TrimError(RuntimeError):
@@ -53,13 +46,6 @@ def pdk_root():
 
 
 # DECK
-
-def spiceinit_text():
-    osdi = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi '{osdi / name}.osdi'" for name in OSDI_FILES]
-    return "\n".join(lines) + "\n"
-
 
 def code_list(codes):
     return " ".join(str(code) for code in codes)
@@ -89,6 +75,7 @@ def trim_deck(header, netlist, top, harness, vdd):
         f'.include "{netlist}"',
         f'.include "{top}"',
         f'.include "{harness}"',
+        f'.include "{OP_GUESS}"',
         f".param vdd={vdd}",
         "* With the default tolerances an op drifted by up to 30 uV with the path it was reached by.",
         OP_TOLERANCES,
@@ -305,7 +292,8 @@ def design_folder(folder, corner):
 def design_deck_head(title, folder, vdd):
     """First lines of a design-run deck: its title, the corner, the cells, the top level and the harness."""
     return [f"* {title}", f'.include "{folder / "header.spice"}"', f'.include "{folder / "cells.spice"}"',
-            f'.include "{DEFAULT_TOP}"', f'.include "{HARNESS}"', f".param vdd={vdd}", OP_TOLERANCES]
+            f'.include "{DEFAULT_TOP}"', f'.include "{HARNESS}"',
+            f'.include "{OP_GUESS}"', f".param vdd={vdd}", OP_TOLERANCES]
 
 
 def environment_setup(top):

@@ -4,10 +4,11 @@ Design review
 The plan of hemcurve-ref was reviewed before any circuit work by reviewers who saw only the requirements and the
 plan. They worked concrete cases through it by hand on the kit's model cards and reported the faults they could
 show. The table keeps each fault, how the design answers it, and the run that covers it. A second reading of the
-plan added the cases in the last section.
+plan, a review of the first circuit and a reading of the plan for the drawn core added the cases in the later
+sections.
 
-Runs named below were made on the schematic (kit transistors, rppd strings and estimated wire loads), never on an
-extracted layout, which does not exist yet.
+Each run names its view: the schematic (kit transistors, rppd strings and estimated wire loads) or the extracted
+hc_core (`make extract`) with the other blocks as schematics.
 
 Findings
 --------
@@ -73,12 +74,13 @@ Findings
      - Not built yet: the model and its fault are on the pending list.
    * - DR-7
      - medium
-     - The specification asks for a script of our own measuring LU.b and the wide-metal spacing rules, and the
-       first plan dropped it without a word.
-     - Not built. signoff's DRC check runs the kit's KLayout deck, whose latch-up and metal tables hold LU.b and
-       the Metal1 to TopMetal2 wide-line rules, and the project writes no check that signoff makes. The README
-       states the omission.
-     - DRC of the drawn hc_core, which does not exist yet.
+     - The specification asks for a script of our own measuring LU.b and the wide-metal spacing rules. The kit's
+       deck, as signoff runs it, misses two wide lines beside each other (two 1 µm Metal1 lines 12 µm long at
+       0.2 µm give no marker) and takes an uncontacted pSD ring as a substrate tie (DR-15).
+     - rules/wide_metal.drc and rules/latchup.drc, with tests on small drawn cases (tests/test_own_drc.py). signoff
+       takes no own decks in an analog configuration, so ``make own-drc`` runs them in CI, and a 'tool:' row in
+       signoff/pending says so.
+     - ``make own-drc`` on build/gds/hc_core.gds: 0 markers in all six rules.
 
 Runs
 ----
@@ -126,4 +128,85 @@ Second reading of the plan
        150 kΩ), would pass on the schematic and fail on silicon.
      - Once hc_core is drawn, the trim, stability, psrr and model benches run on the whole circuit with the
        extracted hc_core in place of its schematic, at every corner and against the same limits.
-     - Not built yet: the drawn core is on the pending list with this rule in its reason.
+     - signoff/hemcurve.toml gives hc_core its layout and the extracted netlist of ``make extract``, so every
+       bench there simulates the drawn core. The model bench is not built yet.
+
+After the first circuit
+-----------------------
+
+A review of the first landed circuit, by reading its netlists and waveforms, and a reading of the plan for the drawn
+core added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR-9
+     - high
+     - The start-up row could pass with the core settled in a wrong state.
+     - The settling band is taken around a working-state value, and a value outside 0.5 to 0.7 V fails the
+       measurement.
+     - tests/test_measure.py (the wrong-state cases of the settle command).
+   * - DR-10
+     - high
+     - The harness's .nodeset reached the first step of the uic start-up transient (vref 0.18 V and na 0.33 V at
+       1 ns with the supply at 0 V), so the start-up did not begin from zero. From true zero the 1 ms ramp at the
+       slow corner stopped with a time step too small in Q1.
+     - The nodeset moved to benches/op_guess.spice, which no transient includes. Gear integration in the
+       transient benches, and a step cap of a 2000th of the ramp. The working-state value comes from an op deck of
+       its own, with the guess, made from the start-up deck by ``measure.py startup``.
+     - startup at every corner and both ramps (startup_settle), and at two crossings (signoff/crossings.toml). The
+       first microsecond is in doc/design_notes.md.
+   * - DR-11
+     - high
+     - Trimmed TC over mismatch: a sample with a rising residual slope picks comp_code 0 and keeps it.
+     - R3/R1b raised by 0.37% (R0 28, R1a 44, R1b 132, R3 38), so every sample leaves a falling slope for the
+       knee, and the knee step doubled (160-finger diode) to reach the falling tail. Three attempts are in
+       doc/design_notes.md.
+     - 40-sample trim runs at tt (worst 27.1 ppm/C before, 19.0 ppm/C after) and at slow and fast; row
+       tc_trimmed_mismatch.
+   * - DR-12
+     - medium
+     - The knee diode was 1 µm long and its outputs 20 µm, so the mirror ratio moved with process and
+       temperature.
+     - Diode and outputs are counts of one 1 µm × 4 µm finger, all in parallel. Series stacks of the finger were
+       tried first and stalled the cold operating point.
+     - ``make knee`` at tt, ss and ff, before and after (doc/design_notes.md).
+   * - DR-13
+     - high
+     - signoff rebuilds each extracted npn13G2 with nx alone, so self-heating returns on every unit.
+     - Tried first: the cold op then printed NaN temperature messages, and a trim search at the slow corner had
+       not finished after 15 CPU-minutes. The benches simulate ``make extract``'s copy, with selft=0 and the
+       floating-metal resistors at 1 GΩ, from tests/test_prepare_extracted.py. A 'tool:' row says why.
+     - trim and startup at slow on the extracted core (signoff run signoff/hemcurve.toml).
+   * - DR-14
+     - medium
+     - LVS compares merged sizes within 1%, so one unit more or less of R1b or Q2 passes it.
+     - scripts/unit_count.py holds every string and group exactly against the schematic, in CI. The layout faults
+       are an R0 unit bridged (caught by lvs) and an R1b unit bridged (inside the 1%, caught by the unit count).
+     - ``make unit-count``; the two [[fault]] entries of signoff/hc_core.toml.
+   * - DR-15
+     - medium
+     - The kit's LU.b takes an uncontacted pSD ring as a tie, so an NMOS beside the HBT array passes with no real
+       tie.
+     - rules/latchup.drc counts only pSD Activ with a Cont under Metal1, and measures every part of each N+
+       area. The HBT rings carry contacts to vss.
+     - tests/test_own_drc.py (a lone NMOS beside an uncontacted ring is flagged); ``make own-drc``.
+   * - DR-16
+     - medium
+     - The extracted core redraws every fixed-seed mismatch sample.
+     - DR-11 was closed on the schematic first. The 8-sample row runs on the extracted core in CI.
+     - tc_trimmed_mismatch in signoff/hemcurve.toml; the 300-sample run on the extracted core is still pending
+       for CPU time.
+   * - DR-17
+     - medium
+     - Once hc_core drops its wire loads, the routes of na, nb and vgp to the mirror and the amplifier are
+       modelled nowhere.
+     - hc_mirror carries the route loads of na, nb, vgp and vref, and hc_amp and hc_startup loads on their own
+       long nets.
+     - amp_phase_margin and startup_settle at every corner.

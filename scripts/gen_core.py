@@ -5,9 +5,9 @@ import argparse
 import sys
 
 # RATIOS
-R0_UNITS = 27
-R1B_UNITS = 129
-R3_UNITS = 37
+R0_UNITS = 28
+R1B_UNITS = 132
+R3_UNITS = 38
 Q1_UNITS = 16
 Q2_UNITS = 128
 QT_UNITS = 4
@@ -18,10 +18,13 @@ R_W = "1u"
 R_L = "20u"
 
 # KNEE BRANCH
+# The knee mirror is built from one 1 um by 4 um PMOS finger, so its ratio holds over process and temperature.
+# Series stacks of the finger would save diode area, but their inner nodes float while the knee is off and stalled
+# the cold operating point.
 KNEE_SOURCE_W = "7u"
-KNEE_DIODE_FINGERS = 4
-
-WIRE_LOADS = {"na": 40, "nb": 40, "vref": 30, "vgp": 30, "pt": 20, "kn": 20}
+KNEE_UNIT_L = "4u"
+KNEE_DIODE_FINGERS = 160
+KNEE_BITS = 4
 
 
 def resistor_string(name, top, bottom, units, reason):
@@ -77,23 +80,20 @@ def netlist(args):
     out.append("* KNEE SUBTRACTION")
     out.append(f"Xksrc kn vgp vdd vdd sg13_lv_pmos w={args.knee_w} l=24u ng=1 $ a share of the bank current, L as the bank")
     out += hbt_units("qk", "kn", "na", "vss", QK_UNITS, "PTAT sink, four units against IS spread")
-    out.append(f"Xkdiode kn kn vdd vdd sg13_lv_pmos w={4 * KNEE_DIODE_FINGERS}u l=1u ng={KNEE_DIODE_FINGERS}"
-               " $ short and wide, 320 times an output unit")
+    out.append(f"Xkdiode kn kn vdd vdd sg13_lv_pmos w={args.knee_diode}u l={KNEE_UNIT_L} ng={args.knee_diode}"
+               f" $ {args.knee_diode} fingers against one for the lowest bit")
     out.append("Xkhold kn khold vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ holds the knee off until the core runs")
     out.append("")
 
     out.append("* KNEE MIRROR")
-    for bit in range(4):
+    for bit in range(KNEE_BITS):
         fingers = 2 ** bit
-        out.append(f"Xkout{bit} kc{bit} kn vdd vdd sg13_lv_pmos w={fingers}u l=20u ng={fingers}"
-                   " $ binary count of the 1u by 20u unit")
+        out.append(f"Xkout{bit} kc{bit} kn vdd vdd sg13_lv_pmos w={fingers}u l={KNEE_UNIT_L} ng={fingers}"
+                   " $ binary count of the diode finger")
         out.append(f"Xksw{bit} kc{bit} comp_code{bit} vref vss sg13_lv_nmos w=1u l=1u ng=1"
                    " $ nA currents, gate at vdd is enough")
-    out.append("")
-
-    out.append("* WIRE LOADS")
-    for node, femto in WIRE_LOADS.items():
-        out.append(f"Xwire_{node} {node} vss cparasitic c={femto}f")
+        out.append(f"Xkdump{bit} vss comp_code{bit} kc{bit} vdd sg13_lv_pmos w=1u l=1u ng=1"
+                   " $ an idle bit keeps its current flowing")
     out.append(".ends")
     return "\n".join(out) + "\n"
 
@@ -104,6 +104,7 @@ def main():
     parser.add_argument("--r1b", type=int, default=R1B_UNITS)
     parser.add_argument("--r3", type=int, default=R3_UNITS)
     parser.add_argument("--knee-w", default=KNEE_SOURCE_W)
+    parser.add_argument("--knee-diode", type=int, default=KNEE_DIODE_FINGERS, help="knee diode fingers")
     parser.add_argument("-o", "--output", default="spice/hc_core.spice")
     args = parser.parse_args()
     with open(args.output, "w") as handle:

@@ -26,4 +26,12 @@ Xncasb out ibias loadb vss sg13_lv_nmos w=10u l=5u ng=1
 * The mirror pole sits near 200 kHz. A larger load moves it onto the loop's unity-gain frequency.
 Xloada loada mirror vss vss sg13_lv_nmos w=3u l=30u ng=1
 Xloadb loadb mirror vss vss sg13_lv_nmos w=3u l=30u ng=1
+
+* WIRE LOADS
+Xwire_folda folda vss cparasitic c=10f
+Xwire_foldb foldb vss cparasitic c=10f
+Xwire_mirror mirror vss cparasitic c=10f
+Xwire_nbp nbp vss cparasitic c=15f
+Xwire_ncp ncp vss cparasitic c=10f
+Xwire_ibias ibias vss cparasitic c=20f
 .ends

@@ -1,16 +1,23 @@
 .subckt hc_startup vdd vss vgp pt khold
 
 * LEAK REFERENCE
-XMlp lp lp vdd vdd sg13_lv_pmos w=1u l=100u ng=1 $ three diodes in series hold the current to a few nA
+XMlp lp lp vdd vdd sg13_lv_pmos w=1u l=100u ng=1 $ three diodes in series, a few nA at 1.08 V, 55 nA at ff and 1.32 V
 XMln1 lp lp ln vss sg13_lv_nmos w=1u l=100u ng=1
 XMln2 ln ln vss vss sg13_lv_nmos w=1u l=100u ng=1
 
 * HBT CURRENT SENSE
-XMsense khold pt vdd vdd sg13_lv_pmos w=16u l=20u ng=16 $ 16 DAC units, about 60 nA once Qt conducts
-XMpull khold ln vss vss sg13_lv_nmos w=1u l=100u ng=1 $ copies the leak current, ten times below the sense
+* The sense must beat the pull at ff, 1.32 V and 0 C, where the leak current is as large as 16 DAC units. There a
+* half-released khold left the kick leaking 12 nA into vgp in one mismatch sample.
+XMsense khold pt vdd vdd sg13_lv_pmos w=32u l=20u ng=32 $ 32 DAC units, about 110 nA once Qt conducts
+XMpull khold ln vss vss sg13_lv_nmos w=1u l=100u ng=1 $ copies the leak current
 
 * KICK
 * A PMOS pull-down stops near its threshold, and once khold is high its gate sits far above its source, so it
 * leaks far less into vgp. An NMOS kick leaked nanoamps there at 110 C, which bent the output up by 0.8 mV.
 XMkick vss khold vgp vdd sg13_lv_pmos w=1u l=1u ng=1
+
+* WIRE LOADS
+Xwire_khold khold vss cparasitic c=30f $ runs to the knee hold switch in the core
+Xwire_lp lp vss cparasitic c=5f
+Xwire_ln ln vss cparasitic c=5f
 .ends

@@ -351,3 +351,46 @@ def test_unknown_command_fails(tmp_path):
     done = run_measure("psrr", tmp_path, SIGNOFF_DIR=str(tmp_path))
     assert done.returncode == 2
     assert "usage" in done.stderr
+
+
+# WORKING-STATE REFERENCE
+from measure import reference_deck  # noqa: E402
+
+TRANSIENT_DECK = """* startup at slow
+.lib models.lib mos_ss
+.option seed=1
+.param vdd=1.08
+.include cells.spice
+Vsupply vsrc 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+.subckt keep a
+.ends
+.option method=gear
+.tran 50n {ramp+100u} 0 {max(ramp/200, 10n)} uic
+.control
+run
+wrdata startup.dat v(vref) v(vsrc)
+.endc
+.param ramp=1u
+.end
+"""
+
+
+def test_reference_deck_keeps_the_circuit_and_drops_the_transient():
+    lines = reference_deck(TRANSIENT_DECK).splitlines()
+    assert lines[:9] == TRANSIENT_DECK.splitlines()[:9]
+    assert not any(line.startswith(".tran") or line == "run" for line in lines)
+    assert lines[9].startswith(".include") and lines[9].endswith('op_guess.spice"')
+    assert lines[10:] == [".control", "op", "wrdata oppoint.dat v(vref)", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("deck", ["", TRANSIENT_DECK.replace(".tran", "*.tran"),
+                                  TRANSIENT_DECK.replace(".control", "*.control")])
+def test_reference_deck_refuses_a_deck_it_cannot_read(deck):
+    with pytest.raises(MeasureError):
+        reference_deck(deck)
+
+
+def test_startup_command_fails_without_the_deck(tmp_path):
+    done = run_measure("startup", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.08")
+    assert done.returncode == 1
+    assert "run.sp" in done.stderr

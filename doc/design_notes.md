@@ -3,7 +3,9 @@
 These notes keep the design steps of hemcurve-ref that shaped the circuit, each design failure with its cause and
 fix, and each recorded attempt at a missed limit. Every figure names the run that made it. Unless a line says
 otherwise, figures come from the schematic (kit transistors, rppd strings, cparasitic wire loads) at the typical
-corner (tt, 1.2 V).
+corner (tt, 1.2 V). Figures marked extracted come from the drawn hc_core (`make extract`) with the other blocks as
+schematics. The tables of the first sections keep the ratios of their time (R0 27, R1b 129, R3 37). The DR-11
+section below moved them to R0 28, R1a 44, R1b 132 and R3 38.
 
 ## Ratios (DR-1)
 
@@ -47,6 +49,30 @@ At 25 C the knee adds 10 µV, about one seventieth of a ptat_code step, so the 2
 current grows from about 40 C and doubles every 10 to 12 K, because Qk's PTAT current passes the knee source's
 share of the bank current gradually rather than at one temperature.
 
+### Knee mirror of one unit (DR-12)
+
+The first knee mirror had a diode 1 µm long against outputs 20 µm long, so the two sat at different points of their
+short-channel behaviour and the mirror ratio moved with process and temperature. The mirror is now built from one
+1 µm × 4 µm PMOS finger, with the diode and every output bit a count of that finger in parallel. `make knee` at three
+corners gives the current into vref over the knee diode current, divided by its nominal finger ratio:
+
+| Corner | Before (1 µm diode, 20 µm outputs), 50 / 80 / 110 C | After (160-finger diode), 25 / 50 / 80 / 110 C |
+|---|---|---|
+| tt, 1.2 V | 1.53 / 1.46 / 1.43 | 1.90 / 1.90 / 1.89 / 1.90 |
+| ss, 1.08 V, wcs | 1.34 / 1.39 / 1.35 | 2.07 / 1.87 / 1.88 / 1.89 |
+| ff, 1.32 V, bcs | 1.70 / 1.62 / 1.57 | 1.90 / 1.90 / 1.91 / 1.96 |
+
+Above 50 C, where the knee carries its current, the ratio now moves by under 4% over temperature and between
+corners, against 7% to 17% before. It sits near twice its finger ratio because the outputs see about 0.6 V across
+them and the diode only its own gate voltage. The comp_code trim absorbs that.
+
+- **Series stacks stalled the cold op.** The first equal-unit mirror made each output a stack of five fingers in
+  series, which saves diode area. Below the knee the stacks carry no current and their inner nodes are held only by
+  leakage. The mismatch op at the slow corner failed after gmin and source stepping and the transient fallback,
+  where the earlier core converged in 0.7 s. A PMOS dump on each output did not help. A global 1 TΩ shunt (rshunt)
+  converged but moved vout by 0.13 mV, and gmin = 1e-10 by 3.4 mV, so neither was kept. Fix: parallel fingers only,
+  so every output is one device. The dump PMOS stayed, so an idle bit steers its current to vss.
+
 ## Trim and temperature coefficient (tc_trimmed, tc_trimmed_mismatch)
 
 Each attempt is the trim search (`benches/trim.py`, ptat_code for 0.600 V at 25 C, then comp_code from 100 C) and
@@ -64,6 +90,32 @@ trim --corner tt`.
 - With attempt 3 the 8 samples needed ptat_code 24 to 34 and comp_code 0 to 13, and the 25 C error stayed between
   0.02 and 0.32 mV.
 
+### The tail of the trimmed TC (DR-11)
+
+After the 25 C trim the knee can only add, so a sample whose residual slope is positive picks comp_code 0 and keeps
+its slope. Each attempt below is a 40-sample run of the trim search at tt (`signoff sim signoff/hemcurve.toml trim
+--corner tt --samples 40 --schematic`, fixed seeds 1 to 40). A change of the resistor counts redraws every sample, so
+the attempts do not share samples.
+
+| Attempt | Change | Nominal | Worst | Median | Above 10 / 20 ppm/C | comp_code 0 / 15 |
+|---|---|---|---|---|---|---|
+| before | knee mirror of equal units, R0 27, R1b 129, R3 37, knee diode 320 fingers | 5.2 ppm/C (ptat 28, comp 2) | 27.1 ppm/C | 6.8 ppm/C | 11 / 2 | 21 / 0 |
+| 1 | R0 28, R1a 44, R1b 132, R3 38 (R3/R1b up 0.37%) | 7.8 ppm/C (ptat 31, comp 7) | 23.4 ppm/C | 8.0 ppm/C | 9 / 1 | 5 / 4 |
+| 2 | attempt 1 with a 224-finger knee diode (knee step up 1.43 times) | 7.2 ppm/C | 20.8 ppm/C | 8.3 ppm/C | 9 / 1 | 5 / 2 |
+| 3 (kept) | attempt 1 with a 160-finger knee diode (knee step doubled) | 7.3 ppm/C (ptat 31, comp 4) | 19.0 ppm/C | 8.3 ppm/C | 12 / 0 | 5 / 1 |
+
+- Before the change, half the samples sat at comp_code 0, so the nominal lay at the lower edge of the knee range. A
+  higher R3/R1b puts the zero-TC output about 2.2 mV above 0.600 V, so the 25 C trim picks less PTAT weight and
+  every sample leaves a falling slope (about −7.5 µV/K more than before) for the knee to lift. The nominal then
+  picks a mid code, at the cost of 2 ppm/C on the nominal curve, because the knee does not act below 40 C.
+- With the shift the tail moved to the other end: four samples needed more knee than comp_code 15 gives. A larger
+  knee step widens the range at the cost of resolution, which is why attempt 3 has more samples above 10 ppm/C but
+  none above 20 ppm/C.
+- What remains is set by the spread of the residual slope itself, about ±14 µV/K over 40 samples. The knee acts
+  only above about 40 C, so a sample with a large slope keeps it over the cold third of the range. The offset-like
+  errors (Mo/M2, amplifier offset, R3/R1b) set that spread. Reducing them needs larger bank units, which lowers the
+  bank's loop pole and slows the start-up, and has not been tried.
+
 ## Design failures
 
 - **Operating-point drift.** With ngspice's default tolerances an op at 25 C reached after the 110 C op differed
@@ -78,6 +130,24 @@ trim --corner tt`.
 - **Amplifier polarity.** The first amplifier description had its output falling with nb, which is positive feedback
   around the PMOS bank. The loop needs vgp to rise when nb rises (more nb voltage means too much bank current), so
   inp = nb drives the side of the folded cascode that reaches the output without an inversion.
+
+- **Start-up from the harness's nodeset.** The .nodeset of the bench harness reached the first step of the uic
+  start-up transient, so the start-up did not begin at zero. The nodeset now lives in benches/op_guess.spice, which
+  only the op benches include. The start-up bench takes its working-state value from an op deck of its own, built by
+  `measure.py startup` from the transient deck with the guess added. An op without the guess found no solution at
+  ss, 1.32 V, 0 C.
+- **Start-up released late at ff, 1.32 V, 0 C.** The leak reference of the start-up carries a few nA at 1.08 V but
+  55 nA at ff and 1.32 V, as much as the 16-unit sense. In sample 1 of the 40-sample trim run at the fast corner
+  khold sat at 0.48 V at 0 C, the kick leaked 12 nA into vgp, and the output rose 3.9 mV at 0 C (68 ppm/C after
+  the trim). Fix: a 32-unit sense. The sample then holds khold at 1.30 V and 0.6004 V at 0 C. A half-strength pull
+  (two units in series) also cured it, but slowed the slow-corner start-up from 30 to 42 µs, so it was not kept.
+- **Extracted core in the trim search.** signoff's extraction turns npn13G2 self-heating back on and ties 252
+  floating metal pieces of the rppd array to ground through 1e15 Ω. The cold op then printed NaN temperature
+  messages, and a trim search at the slow corner had not finished after 15 CPU-minutes (65 s on the schematic).
+  Every op of the extracted core falls back to gmin stepping: at the slow corner, 25 C, two ops took 36 s at
+  1e15 Ω and 4 s at 1 GΩ, and with the trim search's tolerances an op takes 2.4 s at 1 GΩ against 0.7 s on the
+  schematic. `make extract` writes a copy with selft=0 and 1 GΩ, and the benches simulate that copy. The 1 GΩ leaves
+  vref at 0.6051070 V, and selft=0 moves the slow-corner op from 0.606456 V (signoff's netlist) to 0.606459 V.
 
 ## Amplifier loop (amp_phase_margin)
 
