@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -310,6 +311,21 @@ def environment_setup(top):
     }
 
 
+def schematic_core(netlist, folder):
+    """The netlist with its hc_core replaced by the schematic of spice/hc_core.spice."""
+    text = Path(netlist).read_text()
+    start = re.search(r"(?im)^\.subckt\s+hc_core\s", text)
+    if not start:
+        raise TrimError(f"{netlist} defines no hc_core")
+    end = re.search(r"(?im)^\.ends\b.*$", text[start.start():])
+    if not end:
+        raise TrimError(f"hc_core in {netlist} has no .ends")
+    schematic = (ROOT / "spice" / "hc_core.spice").read_text()
+    replaced = folder / "cells_schematic_core.spice"
+    replaced.write_text(text[:start.start()] + schematic + text[start.start() + end.end():])
+    return replaced
+
+
 def corner_setup(corner, vdd, top):
     folder = design_folder(ROOT / "build" / "trim" / corner, corner)
     return {
@@ -326,6 +342,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(CORNER_SECTIONS),
                         help="run outside signoff, in build/trim/CORNER, from the kit's corner libraries")
     parser.add_argument("--vdd", type=float, help="supply with --corner (default: the corner's own)")
+    parser.add_argument("--schematic-core", action="store_true",
+                        help="under signoff, simulate the schematic of hc_core in place of the netlist's")
     parser.add_argument("--top", type=Path, default=Path(os.environ.get("HEMCURVE_TOP") or DEFAULT_TOP),
                         help="file that defines hemcurve_ref (default: $HEMCURVE_TOP, else spice/hemcurve_ref.spice)")
     args = parser.parse_args(argv)
@@ -335,6 +353,8 @@ def main(argv=None):
             setup = corner_setup(args.corner, args.vdd, args.top)
         else:
             setup = environment_setup(args.top)
+            if args.schematic_core:
+                setup["netlist"] = schematic_core(setup["netlist"], setup["folder"])
         if not math.isfinite(setup["vdd"]) or setup["vdd"] <= 0:
             raise TrimError(f"supply {setup['vdd']} V is not usable")
         for key in ["header", "netlist", "top"]:

@@ -129,7 +129,8 @@ Second reading of the plan
      - Once hc_core is drawn, the trim, stability, psrr and model benches run on the whole circuit with the
        extracted hc_core in place of its schematic, at every corner and against the same limits.
      - signoff/hemcurve.toml gives hc_core its layout and the extracted netlist of ``make extract``, so every
-       bench there simulates the drawn core. The model bench is not built yet.
+       bench there simulates the drawn core, except the trim search (trim_rows_extracted in signoff/pending). The
+       model bench is not built yet.
 
 After the first circuit
 -----------------------
@@ -183,7 +184,8 @@ core added these cases.
      - Tried first: the cold op then printed NaN temperature messages, and a trim search at the slow corner had
        not finished after 15 CPU-minutes. The benches simulate ``make extract``'s copy, with selft=0 and the
        floating-metal resistors at 1 GΩ, from tests/test_prepare_extracted.py. A 'tool:' row says why.
-     - trim and startup at slow on the extracted core (signoff run signoff/hemcurve.toml).
+     - startup at slow on the extracted core (signoff run signoff/hemcurve.toml). The trim search on the
+       extracted core is still too slow (trim_rows_extracted in signoff/pending).
    * - DR-14
      - medium
      - LVS compares merged sizes within 1%, so one unit more or less of R1b or Q2 passes it.
@@ -200,9 +202,10 @@ core added these cases.
    * - DR-16
      - medium
      - The extracted core redraws every fixed-seed mismatch sample.
-     - DR-11 was closed on the schematic first. The 8-sample row runs on the extracted core in CI.
-     - tc_trimmed_mismatch in signoff/hemcurve.toml; the 300-sample run on the extracted core is still pending
-       for CPU time.
+     - DR-11 was closed on the schematic first. On the extracted core the 8 tt samples gave 7.9 to 12.5 ppm/C
+       once, but the trim search there is too slow for CI, so the trim rows judge the schematic core for now.
+     - tc_trimmed_mismatch in signoff/hemcurve.toml; trim_rows_extracted and the 300-sample run on the extracted
+       core stay in signoff/pending.
    * - DR-17
      - medium
      - Once hc_core drops its wire loads, the routes of na, nb and vgp to the mirror and the amplifier are

@@ -19,4 +19,9 @@ Rload vdd vss 100k
 Rvgp vgp vss 1meg
 Rna na vss 1meg
 Rnb nb vss 1meg
+Ribias ibias vss 1meg
+Rkhold khold vss 1meg
+Rpt pt vss 1meg
+Xcore vss guessed_core
+Xamp vss guessed_amp
 .ends

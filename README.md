@@ -82,12 +82,22 @@ CI runs this, and it is the project's test command:
 .ci/run                # or, with the tools already installed: make ci
 ```
 
-`make ci` checks that the generated netlists match their generators, runs the measurement tests with pytest, and
-runs `signoff run` on every configuration in signoff/. In a clean clone on 8 cores the whole of .ci/run took 301 s,
-within the 30 minutes that CI aims at.
+`make ci` checks that the generated netlists match their generators, runs the tests with pytest, draws the core
+(`make gds`), runs the project's own rule decks on it (`make own-drc`), extracts it and holds every string and group
+to its unit count (`make unit-count`), and runs `signoff run` on every configuration in signoff/:
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/hemcurve.toml | models | every row of the specification, with the extracted hc_core and the other blocks as schematics |
+| signoff/hc_core.toml | analog | DRC, LVS and extraction of the drawn core, one row on the core alone (core_dvbe), two layout faults |
+| signoff/crossings.toml | models | the start-up row at two corner crossings where the bench once failed |
+
+CI_TIME_SENTENCE
 
 Other make targets are design runs whose results are kept in doc/design_notes.md and doc/design_review.rst:
-`ratio-sweep`, `knee`, `core-bias` and `trim-mismatch` (300 mismatch samples of the trim search, hours long).
+`ratio-sweep`, `knee`, `core-bias`, `crossings` (the shortest benches at ten corner crossings) and `trim-mismatch`
+(300 mismatch samples of the trim search; `VIEW=--schematic` for the schematic core). `make layout-png` draws
+doc/hc_core.png.
 
 ## Tools
 
@@ -95,6 +105,8 @@ Other make targets are design runs whose results are kept in doc/design_notes.md
 |---|---|
 | IHP SG13G2 PDK under $PDK_ROOT | device models, OSDI libraries, corner files |
 | ngspice with OSDI | every simulation |
+| KLayout | the core layout from the kit's PCells, the own rule decks, the layout picture |
+| Magic and Netgen | extraction and LVS, run by signoff |
 | signoff | the project's sign-off: corners, limits, mismatch samples, faults |
 | Python 3 with the packages in requirements.txt | trim search, measurements, tests, plots |
 | make, git | build and CI |
@@ -105,10 +117,13 @@ best figure and the reason it is open.
 
 ## Not built, and omissions
 
-- The core layout, its DRC and LVS, and the runs of the binding rows on the extracted core are not built yet. Every
-  figure above comes from the schematic.
-- The real-number SystemVerilog model and its agreement row are not built yet.
-- The specification asks for a script of our own that measures latch-up rule LU.b and the wide-metal spacing rules.
-  We do not write one. signoff's DRC check runs the kit's KLayout deck, whose latch-up and metal tables contain LU.b
-  and the Metal1 to TopMetal2 wide-line rules, and the project writes no check that signoff makes.
+- The real-number SystemVerilog model, its agreement row, its planted fault and the datasheet are not built yet.
+- The 300-sample trim run on the extracted core has not been run (about 20 CPU-hours). A run on the schematic was
+  stopped after 79 samples.
+- signoff takes no own rule decks in a configuration of kind analog, so the two decks of rules/ (wide-line spacing
+  and LU.b with contacted ties) run in `make own-drc`. signoff's LVS compares merged strings within 1%, so
+  `make unit-count` holds every count exactly. signoff's extraction turns HBT self-heating back on, so the benches
+  simulate `make extract`'s copy. Each stands in signoff/pending under a 'tool:' row.
+- A layout slip that LVS sees (an R0 unit bridged) is caught by lvs, not by vout_typical, because signoff extract
+  writes no netlist for a layout that fails LVS.
 - signoff/pending lists each open item.

@@ -200,3 +200,114 @@ Each attempt is a start-up run from all nodes at zero, with the settling time me
   box (6.0 ppm/C, `make trim`). The row is met at every corner. A 100 C target a little below the 25 C reading
   would trade that end against the dip near 80 C. We have not tried it.
 
+### Start-up from zero (DR-10)
+
+The start-up bench now begins with every node at 0 V and no nodeset. The first microseconds of the 1 µs ramp at the
+slow corner (`signoff sim signoff/hemcurve.toml startup --corner slow --schematic`):
+
+| Time | Supply pin | na | vgp | vref |
+|---|---|---|---|---|
+| 1 ns | 0.001 V | 0.000 V | 0.001 V | 0.002 V |
+| 0.5 µs | 0.545 V | 0.027 V | 0.540 V | 0.007 V |
+| 1 µs | 1.080 V | 0.039 V | 1.039 V | 0.011 V |
+| 5 µs | 1.080 V | 0.000 V | 0.844 V | 0.000 V |
+| 10 µs | 1.080 V | 0.196 V | 0.597 V | 0.077 V |
+| 20 µs | 1.080 V | 0.636 V | 0.509 V | 0.437 V |
+| 30 µs | 1.080 V | 0.653 V | 0.485 V | 0.588 V |
+
+The kick pulls vgp down from about 2 µs, the HBTs conduct from about 8 µs, and the output is inside 1% of the
+working-state value (0.60511 V, from the reference op) at 30.5 µs.
+
+## Corner crossings
+
+Each block's shortest benches ran once at ten crossings of the specification's ranges beyond its three corners
+(`make crossings`, benches/crossings.toml, schematic): top (vout at mid codes), psrr, stability, the trim search
+with its sweep (TC, then ptat_code and comp_code), and start-up on the 1 µs and 1 ms ramps. Passives are typical
+where the row names none.
+
+| Crossing | vout, mid codes | psrr | Phase margin | TC after trim (codes) | Start-up, 1 µs / 1 ms |
+|---|---|---|---|---|---|
+| ss, 1.32 V, 0 C, wcs | 0.6050 V | 62.2 dB | 64.8° | 5.3 ppm/C (25, 4) | no op before the fix, then 21.6 µs / 0 |
+| ss, 1.08 V, 110 C, wcs | 0.6080 V | 54.0 dB | 73.1° | 6.7 ppm/C (25, 3) | 21.7 µs / 0 |
+| ff, 1.08 V, 110 C, bcs | 0.5967 V | 52.3 dB | 74.1° | 12.6 ppm/C (36, 8) | 17.2 µs / 0 |
+| ff, 1.32 V, 0 C, bcs | 0.5977 V | 63.7 dB | 65.8° | 10.5 ppm/C (36, 8) | 17.7 µs / 0 |
+| sf, 1.08 V, 0 C | 0.6004 V | 66.8 dB | 65.7° | 9.8 ppm/C (32, 7) | 21.3 µs / 0 |
+| sf, 1.32 V, 110 C | 0.6006 V | 48.9 dB | 74.4° | 7.7 ppm/C (32, 7) | 18.5 µs / 0 |
+| fs, 1.08 V, 0 C | 0.6016 V | 64.4 dB | 64.1° | 8.8 ppm/C (30, 3) | 21.6 µs / 0 |
+| fs, 1.32 V, 110 C | 0.6028 V | 47.5 dB | 72.9° | 7.2 ppm/C (30, 4) | 18.0 µs / 0 |
+| ff MOS, wcs passives, 1.08 V, 110 C | 0.6054 V | 52.0 dB | 73.2° | 14.6 ppm/C (28, 5) | 20.4 µs / 0 |
+| ss MOS, bcs passives, 1.08 V, 0 C | 0.5998 V | 64.6 dB | 65.4° | 8.5 ppm/C (33, 8) | 31.4 µs / stopped, 0 after the fix |
+
+Two crossings failed and were mended, and both stay as rows of signoff/crossings.toml, which CI runs:
+
+- At ss, 1.32 V, 0 C the start-up bench's own op, without a nodeset, found no solution after gmin and source
+  stepping and the transient fallback. The reference op now runs as a deck of its own with the working-state guess.
+- At ss MOS with bcs passives, 1.08 V, 0 C the 1 ms ramp stopped with a time step too small in Q1 as the core
+  turned on, even with gear integration. A step cap of a 2000th of the ramp (0.5 µs) runs it through.
+
+The table was made before the start-up sense grew to 32 units. After it, top, psrr and stability were run again at
+every crossing and agree within 0.1 mV, 0.05 dB and 0.01°. The repeated trim runs were spoiled by a solver option
+that was tried and dropped (KLU, which left dead operating points), so the trim column is the first run's.
+
+## Mismatch runs of the trim search
+
+Each run is the two-step trim search with the sweep from 0 to 110 C, over fixed-seed mismatch samples of the
+schematic (`signoff sim signoff/hemcurve.toml trim --corner C --samples N --schematic`). The extracted core redraws
+every sample (its dummies take draws of their own), and with it a trim search takes about 4 CPU-minutes against
+65 s, so these runs stayed on the schematic. CI runs the 8-sample row at tt on the extracted core.
+
+| Corner | Samples | Worst | Median | Above 10 / 20 ppm/C | ptat_code | comp_code 0 / 15 |
+|---|---|---|---|---|---|---|
+| tt | 40 | 19.0 ppm/C | 8.3 ppm/C | 12 / 0 | 24 to 45 | 5 / 1 |
+| tt (`make trim-mismatch VIEW=--schematic`, stopped) | 79 of 300 | 19.0 ppm/C | 8.4 ppm/C | 21 / 0 | 21 to 45 | 6 / 1 |
+| slow (ss, 1.08 V) | 40 | 21.5 ppm/C | 9.2 ppm/C | 17 / 2 | 19 to 38 | 12 / 2 |
+| fast (ff, 1.32 V) | 40 | 20.9 ppm/C | 11.0 ppm/C | 26 / 1 | 29 to 51 | 0 / 1 |
+
+- The tt runs were made before the start-up sense grew to 32 units (design failures above), which changes nothing
+  at tt, where the leak reference carries a few nA. The slow and fast runs are of the final circuit. Before the
+  change the fast run had one sample at 68.4 ppm/C.
+- The 300-sample run was stopped after 79 samples to free the machine; no sample of those exceeded 20 ppm/C. It
+  was not run on the extracted core (about 20 CPU-hours), which stays in signoff/pending.
+- ptat_code never reached an end of its range (19 to 51 of 0 to 63). comp_code did: at slow 12 samples picked 0 and
+  2 picked 15, at fast one picked 15. Those samples keep part of their residual slope, and the three above 20 ppm/C
+  at slow and fast are among them. The binding mismatch row holds 8 samples at tt, where every sample met it.
+
+## Drawn core
+
+layout/hc_core.py draws hc_core from the kit's PCells (`make gds`), 295 × 145 µm:
+
+- **HBT array.** 18 × 12 npn13G2 units (Nx = 1), the 16 × 10 core in a dummy ring. Q1 sits on a 4 × 4 lattice
+  spread through Q2, no two Q1 units touching, and Qt, Qk and the balance units are point-symmetric about the
+  centre. Neighbouring units share their substrate ring, which carries contacts and Metal1 to vss. Each row's
+  emitters share one Metal2 rail, so every unit reaches vss the same way.
+- **Resistor array.** Three rows of rppd units (1 µm × 20 µm) at 2 µm pitch with dummies at both ends, each string
+  spread evenly along every row and mirrored about its centre, every unit with the same head contacts.
+- **Knee branch.** The 160 diode fingers and the 15 output fingers share three diffusion rows, bit 3 at the
+  quarter points, bit 2 beside the centre, bit 1 at the centre and bit 0 on its own diffusion below it. ksrc,
+  khold, the four switches and four dumps sit in a band with a contacted substrate tie.
+
+The top level wires the three parts on Metal4 and Metal5 and labels every port at the cell edge. nb runs lowest in
+the channel above the arrays, five tracks from vdd. Extracted wiring: na 114 fF, nb 35 fF (0.4 fF of it to vdd),
+vref 16 fF, kn 495 fF, mostly the knee diode's own gates (figures of the earlier layout with R1b 129; the later
+counts add a few resistor units).
+
+| Check | Result (`signoff run signoff/hc_core.toml`, `make own-drc`, `make unit-count`) |
+|---|---|
+| DRC, the kit's deck | no marker |
+| LVS | 417 devices and 12 ports match |
+| Own rules (wide-line spacing, LU.b with contacted ties) | no marker in six rules |
+| Unit counts | R0 28, R1a 44, R1b 132, R3 38, Q1 16, Q2 128, Qt 4, Qk 4, balance 8, all equal to the schematic |
+| core_dvbe (Q1 against Q2, ΔVBE/VT at forced currents) | 3.220 / 3.245 / 3.250 at tt / slow / fast, as the schematic |
+
+Layout faults (tests/faults):
+
+- **R0 unit bridged.** A Metal2 stub drawn the whole length of one R0 unit. Simulated on the drawn core without
+  the LVS gate (`signoff sim` of the patched copy with signoff's own extraction, tt) it moves vout at mid codes from
+  0.6010 to 0.6108 V, outside vout_typical. `signoff extract` refuses a layout that fails LVS, so the netlist that
+  the models configuration simulates is never written for it, and the fault is caught by lvs in
+  signoff/hc_core.toml.
+- **R1b unit bridged.** The same slip on R1b leaves 131 of 132 units, 0.76% short, which LVS passes. It moves vout
+  at mid codes by about 4 mV at tt (schematic, one R1b unit removed), inside vout_typical. The unit count catches
+  it.
+- A Q2 unit left off its strap moves the untrimmed output by about 0.6 mV and the trimmed TC by under 2 ppm/C by
+  the plan's estimate, so no row would catch it. It was not planted here.
