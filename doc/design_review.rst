@@ -27,7 +27,7 @@ Findings
      - The first resistor ratios assumed a VBE slope of about −1.9 mV/K. The kit's npn13G2 gives about
        −1.35 mV/K, so zero TC fell near 0.52 V, and a 25 C trim to 0.600 V would have left several hundred ppm/C.
      - A typical-corner sweep came first and set R1b/R0 and (Mo/M2)·R3/R1b (27, 129 and 37 rppd units, two
-       output units against one M2 unit).
+       output units against one M2 unit), later 28, 132 and 38 units for DR-11.
      - ``make ratio-sweep`` (tt, comp_code 0): −78.2, +9.5 and +94.4 µV/K at ptat_code 0, 32 and 63, so zero TC
        lies near code 29. Rows vout_typical, vout_corners and tc_trimmed.
    * - DR-2
@@ -98,15 +98,18 @@ Runs
    * - hc_core operating point, ss, 1.08 V, 110 C (``make core-bias``)
      - base currents 4.370 nA on na, 4.140 nA on nb
      - imbalance 110 ppm of Q1's current
-   * - mismatch, 40 samples, slow, 1.08 V, 0 C (``signoff sim signoff/hemcurve.toml mismatch``)
-     - untrimmed output 0.5973 to 0.6138 V, sigma/mean 0.00516
+   * - mismatch, 40 samples, slow, 1.08 V, 0 C (``signoff run signoff/hemcurve.toml``, extracted core)
+     - sigma/mean 0.00529
      - met (0.00666, a 3-sigma of 2%)
-   * - trim, nominal and 8 samples, tt (``signoff sim signoff/hemcurve.toml trim --corner tt``)
-     - ptat_code 24 to 34, comp_code 0 to 13, 25 C error 0.02 to 0.32 mV, TC 5.1 to 10.4 ppm/C; nominal 6.0 ppm/C
-     - met (1 mV, 20 ppm/C)
-   * - startup, slow, 1 µs ramp; tt, 1 ms ramp (``signoff sim signoff/hemcurve.toml startup``)
-     - 26.3 µs; 0 µs
+   * - trim, 40 samples at tt, slow and fast (``signoff sim signoff/hemcurve.toml trim --samples 40 --schematic``)
+     - worst 19.0 / 21.5 / 20.9 ppm/C; the binding 8-sample row at tt is met
+     - three samples above 20 ppm/C at slow and fast, recorded in doc/design_notes.md
+   * - startup, every corner, 1 µs and 1 ms ramps (``signoff run signoff/hemcurve.toml``, extracted core)
+     - 20.2 / 30.5 / 16.6 µs on the 1 µs ramp at tt / slow / fast; 0 µs on the 1 ms ramp
      - met (50 µs)
+   * - corner crossings (``make crossings``, schematic)
+     - ten crossings, table in doc/design_notes.md; two start-up cases mended and kept in signoff/crossings.toml
+     - met after the fixes
 
 Second reading of the plan
 --------------------------

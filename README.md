@@ -37,35 +37,49 @@ knee strength from a reading at 100 C.
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, rppd strings, estimated wire loads, 5 pF MIM load),
-from `signoff run signoff/hemcurve.toml` on the three corners of the specification: tt (1.2 V, 25 C), slow (ss,
-1.08 V, 0 C) and fast (ff, 1.32 V, 110 C). The trim rows repeat the search at each corner and sweep 0 to 110 C. No
-figure comes from an extracted layout or from the model yet.
+The figures come from `signoff run signoff/hemcurve.toml` on the three corners of the specification: tt (1.2 V,
+25 C), slow (ss, 1.08 V, 0 C, wcs passives and HBTs) and fast (ff, 1.32 V, 110 C, bcs). In that run hc_core is the
+drawn core, extracted (`make extract`), and the other blocks are schematics with estimated wire loads. The trim
+search is the exception: it simulates the schematic core, because on the extracted core it is still too slow (see
+signoff/pending). The view column says which. The drawn core itself is judged by `signoff run signoff/hc_core.toml`
+(DRC, LVS, own rules, unit counts, one row). No figure comes from the model, which is not built yet.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6027 V | 0.6065 V | 0.5984 V |
-| 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.38 mV | 0.36 mV | 0.26 mV |
-| Trim codes (ptat_code, comp_code) | | 28, 3 | 22, 0 | 34, 10 |
-| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 6.0 ppm/C | 7.8 ppm/C | 9.6 ppm/C |
-| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 17.7 / 0 µs | 26.3 / 0 µs | 13.5 / 0 µs |
-| Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 67.8° | 65.0° | 74.3° |
-| DC supply rejection (psrr_dc) | ≥ 40 dB | 122.7 dB | 64.0 dB | 48.6 dB |
-| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 14.15 / 14.26 / 14.60 µA | | |
+| Row | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6010 V | 0.6051 V | 0.5966 V | extracted core |
+| 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.22 mV | 0.28 mV | 0.13 mV | schematic core |
+| Trim codes (ptat_code, comp_code) | | 31, 4 | 25, 3 | 36, 8 | schematic core |
+| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 7.3 ppm/C | 6.7 ppm/C | 10.6 ppm/C | schematic core |
+| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 20.2 / 0 µs | 30.5 / 0 µs | 16.6 / 0 µs | extracted core |
+| Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 66.7° | 63.7° | 73.9° | extracted core |
+| DC supply rejection (psrr_dc) | ≥ 40 dB | 98.0 dB | 64.1 dB | 48.9 dB | extracted core |
+| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 13.74 / 13.84 / 14.15 µA | | | extracted core |
 
-| Mismatch row | Limit | Result |
-|---|---|---|
-| Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00516 (0.5973 to 0.6138 V) |
-| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.02 to 0.32 mV |
-| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 5.1 to 10.4 ppm/C |
-| Model against transistors (model_agreement) | ≤ 0.3 mV | not built |
+| Mismatch row | Limit | Result | View |
+|---|---|---|---|
+| Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00529 | extracted core |
+| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.04 to 0.29 mV | schematic core |
+| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 6.1 to 19.0 ppm/C | schematic core |
+| Model against transistors (model_agreement) | ≤ 0.3 mV | not built | |
 
-The 122.7 dB at tt is a near cancellation of supply paths at that one corner, not a margin. The slow and fast figures
-show the real margin, and the fast one (48.6 dB) is the smallest.
+| Drawn core (signoff/hc_core.toml) | Result |
+|---|---|
+| DRC (the kit's deck) and the own rule decks | no marker |
+| LVS | 417 devices and 12 ports match |
+| Unit counts (`make unit-count`) | every string and group equal to the schematic |
+| core_dvbe, ΔVBE/VT of Q1 against Q2 at forced currents (3.19 to 3.28) | 3.220 / 3.245 / 3.250, extracted |
+| Layout faults | R0 unit bridged caught by lvs, R1b unit bridged caught by the unit count |
+
+The fast corner misses the stretch row (10 ppm/C) by 0.6 ppm/C. The 98 dB at tt is a near cancellation of supply
+paths at that one corner, not a margin; the fast figure (48.9 dB) is the smallest. Longer runs outside CI (40 and 79
+mismatch samples of the trim search at each corner, ten corner crossings) are in doc/design_notes.md.
+
+![The drawn core](doc/hc_core.png)
 
 ![Output after trim at the typical corner](doc/curve_tt.png)
 
-The curve is drawn by `make trim` (scripts/plot_curve.py) from the typical-corner trim run on the schematic.
+The curve is drawn by `make trim` (scripts/plot_curve.py) from the typical-corner trim run on the schematic
+(ptat_code 31, comp_code 4, 7.3 ppm/C).
 
 ## Running it
 
@@ -92,7 +106,9 @@ to its unit count (`make unit-count`), and runs `signoff run` on every configura
 | signoff/hc_core.toml | analog | DRC, LVS and extraction of the drawn core, one row on the core alone (core_dvbe), two layout faults |
 | signoff/crossings.toml | models | the start-up row at two corner crossings where the bench once failed |
 
-CI_TIME_SENTENCE
+In a clean clone on 8 cores the whole of .ci/run took 328 s, within the 30 minutes that CI aims at. Its last
+signoff verdicts are SIGNOFF PASS for hc_core and crossings, and SIGNOFF OPEN for hemcurve, whose one failing row
+(model_agreement) stands in signoff/pending.
 
 Other make targets are design runs whose results are kept in doc/design_notes.md and doc/design_review.rst:
 `ratio-sweep`, `knee`, `core-bias`, `crossings` (the shortest benches at ten corner crossings) and `trim-mismatch`
