@@ -22,7 +22,7 @@ gds:
 # op of the trim search fall back to slow gmin stepping. The benches simulate a copy with both changed.
 extract: gds
 	signoff extract signoff/hc_core.toml hc_core
-	$(PYTHON) scripts/prepare_extracted.py build/extracted/hc_core.spice build/extracted/hc_core_sim.spice
+	$(PYTHON) scripts/sim_netlist.py build/extracted/hc_core.spice build/extracted/hc_core_sim.spice
 
 # signoff takes no own rule decks in an analog configuration, so they run here.
 own-drc: gds

@@ -186,7 +186,7 @@ core added these cases.
      - signoff rebuilds each extracted npn13G2 with nx alone, so self-heating returns on every unit.
      - Tried first: the cold op then printed NaN temperature messages, and a trim search at the slow corner had
        not finished after 15 CPU-minutes. The benches simulate ``make extract``'s copy, with selft=0 and the
-       floating-metal resistors at 1 GΩ, from tests/test_prepare_extracted.py. A 'tool:' row says why.
+       floating-metal resistors at 1 GΩ, from tests/test_sim_netlist.py. A 'tool:' row says why.
      - startup at slow on the extracted core (signoff run signoff/hemcurve.toml). The trim search on the
        extracted core is still too slow (trim_rows_extracted in signoff/pending).
    * - DR-14

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = CASES / "unit_count_schematic.spice"
-EXTRACTED = CASES / "unit_count_extracted.spice"
+EXTRACTED = CASES / "unit_count_layout.spice"
 
 
 def count(schematic, extracted):

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from prepare_extracted import PrepareError, capacitance_total, prepare  # noqa: E402
+from sim_netlist import PrepareError, capacitance_total, prepare  # noqa: E402
 
 SMALL = """.subckt core na ne vss
 X1 na na vss vss npn13g2 nx=1
@@ -36,7 +36,7 @@ def test_every_hbt_line_gets_selft_and_nothing_else_changes():
 
 
 def test_the_extracted_case_keeps_its_capacitance():
-    source = (CASES / "unit_count_extracted.spice").read_text()
+    source = (CASES / "unit_count_layout.spice").read_text()
     text, hbts, _, total = prepare(source)
     assert hbts == sum(1 for line in source.splitlines() if line.startswith("X") and "npn13g2" in line.lower())
     assert total == capacitance_total(source.splitlines())
@@ -55,7 +55,7 @@ def test_refuses_what_it_cannot_edit_safely(text, message):
 
 
 def test_missing_source_fails(tmp_path):
-    done = subprocess.run([sys.executable, ROOT / "scripts" / "prepare_extracted.py", tmp_path / "none.spice",
+    done = subprocess.run([sys.executable, ROOT / "scripts" / "sim_netlist.py", tmp_path / "none.spice",
                            tmp_path / "out.spice"], capture_output=True, text=True)
     assert done.returncode == 1
     assert not (tmp_path / "out.spice").exists()

@@ -64,11 +64,11 @@ def main(argv=None):
     try:
         result, hbts, floating, total = prepare(args.source.read_text())
     except (OSError, PrepareError) as error:
-        print(f"prepare_extracted: {error}", file=sys.stderr)
+        print(f"sim_netlist: {error}", file=sys.stderr)
         return 1
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(result)
-    print(f"prepare_extracted: selft=0 on {hbts} npn13G2, {floating} floating-net resistors at {FLOATING_OHM} ohm,"
+    print(f"sim_netlist: selft=0 on {hbts} npn13G2, {floating} floating-net resistors at {FLOATING_OHM} ohm,"
           f" {total * 1e12:.3f} pF of capacitors unchanged")
     return 0
 
