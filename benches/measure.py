@@ -210,13 +210,15 @@ def reference_deck(transient_deck):
     if not any(line.lower().startswith(".control") for line in lines):
         raise MeasureError("the start-up deck has no control section")
     circuit = []
+    control = False
     for line in lines:
         lowered = line.strip().lower()
         if lowered.startswith(".control"):
-            break
-        if lowered.startswith(".tran") or lowered == ".end":
-            continue
-        circuit.append(line)
+            control = True
+        if not control and not lowered.startswith(".tran") and lowered != ".end":
+            circuit.append(line)
+        if lowered.startswith(".endc"):
+            control = False
     return "\n".join(circuit + [f'.include "{OP_GUESS}"', ".control", "op", "wrdata oppoint.dat v(vref)", ".endc",
                                 ".end"]) + "\n"
 

@@ -379,8 +379,9 @@ def test_reference_deck_keeps_the_circuit_and_drops_the_transient():
     lines = reference_deck(TRANSIENT_DECK).splitlines()
     assert lines[:9] == TRANSIENT_DECK.splitlines()[:9]
     assert not any(line.startswith(".tran") or line == "run" for line in lines)
-    assert lines[9].startswith(".include") and lines[9].endswith('op_guess.spice"')
-    assert lines[10:] == [".control", "op", "wrdata oppoint.dat v(vref)", ".endc", ".end"]
+    assert lines[9] == ".param ramp=1u"
+    assert lines[10].startswith(".include") and lines[10].endswith('op_guess.spice"')
+    assert lines[11:] == [".control", "op", "wrdata oppoint.dat v(vref)", ".endc", ".end"]
 
 
 @pytest.mark.parametrize("deck", ["", TRANSIENT_DECK.replace(".tran", "*.tran"),
