@@ -106,7 +106,7 @@ to its unit count (`make unit-count`), and runs `signoff run` on every configura
 | signoff/hc_core.toml | analog | DRC, LVS and extraction of the drawn core, one row on the core alone (core_dvbe), two layout faults |
 | signoff/crossings.toml | models | the start-up row at two corner crossings where the bench once failed |
 
-In a clean clone on 8 cores the whole of .ci/run took 328 s, within the 30 minutes that CI aims at. Its last
+In a clean clone on 8 cores the whole of .ci/run took 356 s, within the 30 minutes that CI aims at. Its last
 signoff verdicts are SIGNOFF PASS for hc_core and crossings, and SIGNOFF OPEN for hemcurve, whose one failing row
 (model_agreement) stands in signoff/pending.
 
