@@ -223,8 +223,12 @@ def reference_deck(transient_deck):
                                 ".end"]) + "\n"
 
 
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
 def spiceinit_text():
-    osdi = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     return "\n".join(lines + [f"osdi '{osdi / name}.osdi'" for name in OSDI_FILES]) + "\n"
 

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (  # noqa: E402
-    NGSPICE_ERROR, MeasureError, box_tc_ppm, nearest_code, read_columns, spice_number, spiceinit_text)
+    NGSPICE_ERROR, MeasureError, box_tc_ppm, nearest_code, pdk_root, read_columns, spice_number, spiceinit_text)
 
 ROOT = Path(__file__).resolve().parents[1]
 HARNESS = ROOT / "benches" / "harness.spice"
@@ -40,10 +40,6 @@ CORNER_VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 
 class TrimError(RuntimeError):
     pass
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 
 
 # DECK

@@ -149,6 +149,12 @@ the attempts do not share samples.
   schematic. `make extract` writes a copy with selft=0 and 1 GΩ, and the benches simulate that copy. The 1 GΩ leaves
   vref at 0.6051070 V, and selft=0 moves the slow-corner op from 0.606456 V (signoff's netlist) to 0.606459 V.
 
+- **KLU left dead operating points.** KLU solved the extracted core's ops about three times faster than the
+  default solver in a short test, but in whole trim searches it left ops in a dead state (outputs outside 0.5 to
+  0.7 V) or stopped in the transient fallback, on the extracted core and on the schematic alike. Fix: the default
+  solver, and a fuller working-state guess (benches/op_guess.spice), which took a short run of twelve ops at tt on
+  the extracted core from 256 s with one fallback to 73 s with none.
+
 ## Amplifier loop (amp_phase_margin)
 
 Each attempt below is a stability run (Tian probe at vgp, loop from 10 Hz to 10 MHz) on the whole schematic.
