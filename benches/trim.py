@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -90,10 +89,6 @@ def trim_deck(header, netlist, top, harness, vdd):
         f"let comp_vref = vector({comp}) * 0",
         "let comp_target = vector(1) * 0",
         "setplot new",
-        "set sweep_plot = $curplot",
-        f"let sweep_temp = vector({points}) * 0 - 1",
-        f"let sweep_vref = vector({points}) * 0",
-        "setplot new",
         "set pick_plot = $curplot",
         "let picks = vector(2) * 0 - 1",
         "",
@@ -114,6 +109,7 @@ def trim_deck(header, netlist, top, harness, vdd):
         "alterparam ptat = $&ptat_pick",
         "",
         "* COMP CODE AT 100 C",
+        f"alterparam guess_temp = {COMP_TEMP_C}",
         f"foreach code {code_list(COMP_CODES)}",
         "  alterparam comp = $code",
         "  reset",
@@ -128,14 +124,11 @@ def trim_deck(header, netlist, top, harness, vdd):
         "alterparam comp = $&comp_pick",
         "",
         "* SWEEP AT BOTH CODES",
-        "* The loop variable must not be called temp, which would shadow the option.",
+        "* A temperature sweep starts each point from the last one, where a cold op of the extracted core is slow.",
+        f"alterparam guess_temp = {SWEEP_TEMPS_C[0]}",
         "reset",
-        f"foreach celsius {code_list(SWEEP_TEMPS_C)}",
-        "  option temp=$celsius",
-        "  op",
-        f"  let {{$sweep_plot}}.sweep_temp[$celsius / {SWEEP_STEP_C}] = $celsius",
-        f"  let {{$sweep_plot}}.sweep_vref[$celsius / {SWEEP_STEP_C}] = v(vref)",
-        "end",
+        f"dc temp {SWEEP_TEMPS_C[0]} {SWEEP_TEMPS_C[-1]} {SWEEP_STEP_C}",
+        "set sweep_plot = $curplot",
         "",
         "* RESULTS",
         "setplot $ptat_plot",
@@ -143,7 +136,7 @@ def trim_deck(header, netlist, top, harness, vdd):
         "setplot $comp_plot",
         "wrdata comp.dat comp_code comp_vref",
         "setplot $sweep_plot",
-        "wrdata sweep.dat sweep_temp sweep_vref",
+        "wrdata sweep.dat v(vref)",
         "setplot $pick_plot",
         "wrdata picks.dat picks",
         ".endc",
@@ -172,16 +165,17 @@ def run_ngspice(folder, deck_name="trim.sp"):
     return log
 
 
-def read_sweep(path, keys):
+def read_sweep(path, keys, columns=4):
+    """Values of a wrdata file against its keys: a pair of vectors in four columns, or a swept vector in two."""
     try:
-        data = read_columns(path, 4)
+        data = read_columns(path, columns)
     except MeasureError as error:
         raise TrimError(str(error)) from None
-    found = data[:, 1]
+    found = data[:, columns // 2 - 1]
     if found.size != len(keys) or not np.array_equal(found, np.asarray(keys, dtype=float)):
         missing = sorted(set(keys) - {int(key) for key in found if key == int(key)})
         raise TrimError(f"{path.name} lacks points {missing or 'in order'}")
-    return data[:, 3]
+    return data[:, columns - 1]
 
 
 def read_picks(path):
@@ -209,7 +203,7 @@ def agreed_pick(name, simulated, codes, values, target):
 def evaluate(folder):
     ptat_vref = read_sweep(folder / "ptat.dat", PTAT_CODES)
     comp_vref = read_sweep(folder / "comp.dat", COMP_CODES)
-    sweep_vref = read_sweep(folder / "sweep.dat", SWEEP_TEMPS_C)
+    sweep_vref = read_sweep(folder / "sweep.dat", SWEEP_TEMPS_C, columns=2)
     ptat_simulated, comp_simulated = read_picks(folder / "picks.dat")
     for name, values in [("ptat", ptat_vref), ("comp", comp_vref), ("sweep", sweep_vref)]:
         low, high = WORKING_RANGE_V
@@ -307,21 +301,6 @@ def environment_setup(top):
     }
 
 
-def schematic_core(netlist, folder):
-    """The netlist with its hc_core replaced by the schematic of spice/hc_core.spice."""
-    text = Path(netlist).read_text()
-    start = re.search(r"(?im)^\.subckt\s+hc_core\s", text)
-    if not start:
-        raise TrimError(f"{netlist} defines no hc_core")
-    end = re.search(r"(?im)^\.ends\b.*$", text[start.start():])
-    if not end:
-        raise TrimError(f"hc_core in {netlist} has no .ends")
-    schematic = (ROOT / "spice" / "hc_core.spice").read_text()
-    replaced = folder / "cells_schematic_core.spice"
-    replaced.write_text(text[:start.start()] + schematic + text[start.start() + end.end():])
-    return replaced
-
-
 def corner_setup(corner, vdd, top):
     folder = design_folder(ROOT / "build" / "trim" / corner, corner)
     return {
@@ -338,8 +317,6 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(CORNER_SECTIONS),
                         help="run outside signoff, in build/trim/CORNER, from the kit's corner libraries")
     parser.add_argument("--vdd", type=float, help="supply with --corner (default: the corner's own)")
-    parser.add_argument("--schematic-core", action="store_true",
-                        help="under signoff, simulate the schematic of hc_core in place of the netlist's")
     parser.add_argument("--top", type=Path, default=Path(os.environ.get("HEMCURVE_TOP") or DEFAULT_TOP),
                         help="file that defines hemcurve_ref (default: $HEMCURVE_TOP, else spice/hemcurve_ref.spice)")
     args = parser.parse_args(argv)
@@ -349,8 +326,6 @@ def main(argv=None):
             setup = corner_setup(args.corner, args.vdd, args.top)
         else:
             setup = environment_setup(args.top)
-            if args.schematic_core:
-                setup["netlist"] = schematic_core(setup["netlist"], setup["folder"])
         if not math.isfinite(setup["vdd"]) or setup["vdd"] <= 0:
             raise TrimError(f"supply {setup['vdd']} V is not usable")
         for key in ["header", "netlist", "top"]:

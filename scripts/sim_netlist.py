@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Copy signoff's extracted netlist of hc_core for simulation: self-heating off on every npn13G2, and the resistors
-that signoff puts on floating nets lowered from 1e15 to 1e9 ohm. Everything else is kept as it is."""
+"""Copy signoff's extracted netlist of hc_core for simulation: self-heating off on every npn13G2, the resistors that
+signoff puts on floating nets lowered from 1e15 to 1e9 ohm, and the dummy devices whose every terminal sits on one
+net left out. Everything else is kept as it is."""
 
 import argparse
 import re
@@ -12,6 +13,7 @@ SELFT = re.compile(r"\bselft\s*=", re.IGNORECASE)
 CAPACITOR = re.compile(r"^C\S*\s+\S+\s+\S+\s+(\S+)\s*$", re.IGNORECASE)
 FLOATING = re.compile(r"^(Rfloat\d+\s+\S+\s+0)\s+1e15\s*$")
 FLOATING_OHM = "1e9"
+INSTANCE = re.compile(r"^X\S*\s", re.IGNORECASE)
 
 
 class PrepareError(ValueError):
@@ -30,11 +32,25 @@ def capacitance_total(lines):
     return total
 
 
+def instance_nets(line):
+    """Nets of an instance line: the words between its name and its model, which comes before the first key=value."""
+    words = line.split()[1:]
+    count = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if count < 2 or any("=" not in word for word in words[count:]):
+        raise PrepareError(f"an instance line of unknown form: {line.strip()}")
+    return words[:count - 1]
+
+
 def prepare(text):
     lines = text.splitlines()
     out = []
-    hbts = floating = 0
+    hbts = floating = dummies = 0
     for index, line in enumerate(lines):
+        if INSTANCE.match(line) and len(set(instance_nets(line))) == 1:
+            # Its terminal currents all flow from one net back into it, so it adds nothing. A dummy npn13G2 left in
+            # (all four terminals on vss) made every Newton start fail, and each op ran 1000 and more iterations.
+            dummies += 1
+            continue
         if HBT_LINE.match(line):
             if index + 1 < len(lines) and lines[index + 1].startswith("+"):
                 raise PrepareError(f"an npn13G2 line continues on the next line: {line.strip()}")
@@ -53,7 +69,7 @@ def prepare(text):
         raise PrepareError("no npn13G2 instance found")
     if capacitance_total(out) != capacitance_total(lines):
         raise PrepareError("the capacitance total changed")
-    return "\n".join(out) + "\n", hbts, floating, capacitance_total(out)
+    return "\n".join(out) + "\n", hbts, floating, dummies, capacitance_total(out)
 
 
 def main(argv=None):
@@ -62,14 +78,14 @@ def main(argv=None):
     parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
     try:
-        result, hbts, floating, total = prepare(args.source.read_text())
+        result, hbts, floating, dummies, total = prepare(args.source.read_text())
     except (OSError, PrepareError) as error:
         print(f"sim_netlist: {error}", file=sys.stderr)
         return 1
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(result)
     print(f"sim_netlist: selft=0 on {hbts} npn13G2, {floating} floating-net resistors at {FLOATING_OHM} ohm,"
-          f" {total * 1e12:.3f} pF of capacitors unchanged")
+          f" {dummies} one-net dummies left out, {total * 1e12:.3f} pF of capacitors unchanged")
     return 0
 
 

@@ -126,7 +126,7 @@ def test_flat_codes_tie_low_and_temperature_reaches_every_op(tmp_path):
     ports = " ".join(["vdd vss vref"] + [f"ptat_code{bit}" for bit in range(5, -1, -1)]
                      + [f"comp_code{bit}" for bit in range(3, -1, -1)])
     guessed = ("Rvgp vgp vss 1meg\nRna na vss 1meg\nRnb nb vss 1meg\nRibias ibias vss 1meg\nRkhold khold vss 1meg\n"
-               "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\n")  # nodes that the op guess names
+               "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\nXdac vss guessed_dac\n")  # nodes that the op guess names
     top.write_text(f".subckt hemcurve_ref {ports}\nBout vref vss V = 0.5 + temper*1m\n{guessed}.ends\n")
     done, work = run_trim(tmp_path, top)
     assert done.returncode == 0, done.stderr
@@ -214,7 +214,8 @@ def write_data(folder, ptat_vref, comp_vref, sweep_vref, picks, ptat_codes=None)
 
     table("ptat.dat", trim.PTAT_CODES if ptat_codes is None else ptat_codes, ptat_vref)
     table("comp.dat", trim.COMP_CODES, comp_vref)
-    table("sweep.dat", trim.SWEEP_TEMPS_C, sweep_vref)
+    rows = [f" {key:.8e}  {value:.8e} " for key, value in zip(trim.SWEEP_TEMPS_C, sweep_vref)]
+    (folder / "sweep.dat").write_text("\n".join(rows) + "\n")
     (folder / "picks.dat").write_text("".join(f" {pick:.8e}  {pick:.8e} \n" for pick in picks))
 
 
@@ -261,7 +262,7 @@ def test_evaluate_rejects_bad_files(tmp_path, spoil):
     sweep = tmp_path / "sweep.dat"
     lines = sweep.read_text().splitlines()
     if spoil == "nan":
-        sweep.write_text("\n".join(lines[:5] + [" 2.5e+01  2.5e+01  5.0e+00  nan"] + lines[6:]))
+        sweep.write_text("\n".join(lines[:5] + [" 2.5e+01  nan"] + lines[6:]))
     elif spoil == "short":
         sweep.write_text("\n".join(lines[:-1]))
     elif spoil == "missing":
@@ -307,23 +308,3 @@ def test_corner_header(corner, sections):
         path = Path(line.split()[1])
         if path.exists():
             assert re.search(rf"(?im)^\.lib\s+{line.split()[2]}\s*$", path.read_text())
-
-
-# SCHEMATIC CORE UNDER SIGNOFF
-def test_schematic_core_replaces_only_hc_core(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt hc_amp a b\nR1 a b 1k\n.ends\n.subckt hc_core vdd vss\nX613 vss vss vss vss npn13g2 nx=1\n"
-                       ".ends hc_core\n.subckt hc_mirror a\nR2 a 0 1k\n.ends\n")
-    text = trim.schematic_core(netlist, tmp_path).read_text()
-    assert "X613" not in text
-    assert text.count(".subckt hc_core") == 1
-    assert (ROOT / "spice" / "hc_core.spice").read_text() in text
-    assert text.startswith(".subckt hc_amp a b\nR1 a b 1k\n.ends\n")
-    assert text.endswith(".subckt hc_mirror a\nR2 a 0 1k\n.ends\n")
-
-
-def test_schematic_core_refuses_a_netlist_without_hc_core(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt hc_amp a b\nR1 a b 1k\n.ends\n")
-    with pytest.raises(trim.TrimError, match="no hc_core"):
-        trim.schematic_core(netlist, tmp_path)

@@ -24,4 +24,5 @@ Rkhold khold vss 1meg
 Rpt pt vss 1meg
 Xcore vss guessed_core
 Xamp vss guessed_amp
+Xdac vss guessed_dac
 .ends
