@@ -4,7 +4,7 @@ CORNER ?= tt
 # The locked limits file is included by a configuration and is not one itself.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists gds extract own-drc unit-count layout-png check-netlists test trim trim-mismatch crossings ratio-sweep knee core-bias signoff ci clean
+.PHONY: all netlists gds extract own-drc unit-count layout-png check-netlists test trim trim-mismatch crossings ratio-sweep knee core-bias signoff ci clean model-test datasheet-plots
 
 all: netlists gds
 
@@ -72,6 +72,39 @@ knee:
 core-bias:
 	$(PYTHON) scripts/core_bias.py --corner ss --temp 110
 
+# REAL-NUMBER MODEL
+# Some vvp versions exit 0 after $fatal, so each log must also hold its pass line and no FATAL or ERROR.
+MODEL_BUILD := build/model
+SWEEP_ARGS := +ptat=32 +comp=8 +vdd=1.2 +out=$(MODEL_BUILD)/sweep.csv
+
+model-test:
+	@rm -rf $(MODEL_BUILD) && mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/hemcurve_ref_tb.vvp model/hemcurve_ref.sv model/hemcurve_ref_tb.sv
+	vvp -n $(MODEL_BUILD)/hemcurve_ref_tb.vvp > $(MODEL_BUILD)/hemcurve_ref_tb.log 2>&1; status=$$?; \
+	  cat $(MODEL_BUILD)/hemcurve_ref_tb.log; [ $$status -eq 0 ] \
+	  && grep -q '^hemcurve_ref_tb PASS' $(MODEL_BUILD)/hemcurve_ref_tb.log \
+	  && ! grep -Eq 'FATAL|ERROR' $(MODEL_BUILD)/hemcurve_ref_tb.log
+	iverilog -g2012 -I tests/cases -o $(MODEL_BUILD)/hemcurve_ref_sweep.vvp model/hemcurve_ref_sweep.sv model/hemcurve_ref.sv
+	vvp -n $(MODEL_BUILD)/hemcurve_ref_sweep.vvp $(SWEEP_ARGS) > $(MODEL_BUILD)/sweep.log 2>&1; status=$$?; \
+	  cat $(MODEL_BUILD)/sweep.log; [ $$status -eq 0 ] \
+	  && grep -q '^hemcurve_ref_sweep wrote' $(MODEL_BUILD)/sweep.log \
+	  && ! grep -Eq 'FATAL|ERROR' $(MODEL_BUILD)/sweep.log
+	$(PYTHON) -c 'import csv, sys; rows = list(csv.reader(open(sys.argv[1]))); \
+	  assert rows[0] == ["temp_c", "vref_v"] and len(rows) == 24, "header or row count"; \
+	  assert [int(row[0]) for row in rows[1:]] == list(range(0, 111, 5)), "temperatures"; \
+	  assert all(0.58 <= float(row[1]) <= 0.62 for row in rows[1:]), "vref outside 0.58 to 0.62 V"; \
+	  print("sweep.csv: 23 rows, 0 to 110 C")' $(MODEL_BUILD)/sweep.csv
+# A missing parameter file or plusarg, or a garbled code, must stop the sweep.
+	! iverilog -g2012 -o $(MODEL_BUILD)/no_params.vvp model/hemcurve_ref_sweep.sv model/hemcurve_ref.sv 2> $(MODEL_BUILD)/no_params.log
+	grep -q 'hemcurve_ref_params.svh not found' $(MODEL_BUILD)/no_params.log
+	vvp -n $(MODEL_BUILD)/hemcurve_ref_sweep.vvp $(filter-out +out=%,$(SWEEP_ARGS)) | grep -q 'FATAL.*missing +out='
+	vvp -n $(MODEL_BUILD)/hemcurve_ref_sweep.vvp $(filter-out +ptat=%,$(SWEEP_ARGS)) +ptat=3x | grep -q 'FATAL.*+ptat=3x'
+
+# DATASHEET PLOTS
+# DATASHEET_ARGS passes other folders and flags, see scripts/datasheet_plots.py --help.
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_ARGS)
+
 # SIGNOFF
 signoff: extract
 	@mkdir -p build
@@ -82,7 +115,7 @@ signoff: extract
 	  [ $$rc -eq 0 ] || status=1; \
 	done; exit $$status
 
-ci: check-netlists test own-drc unit-count signoff
+ci: check-netlists test model-test own-drc unit-count signoff
 
 clean:
 	rm -rf build
