@@ -1,4 +1,4 @@
-hemcurve-ref supply rejection at DC
+hemcurve-ref supply rejection, DC figure and sweep
 .include ../spice/hemcurve_ref.spice
 .include harness.spice
 .include op_guess.spice
@@ -14,5 +14,9 @@ alter @Vsupply[acmag] = 1
 ac lin 1 1 1
 let dc_db = -db(v(vref))
 echo "dc_db = $&dc_db"
+
+* SWEEP FOR THE DATASHEET
+ac dec 10 1 100meg
+wrdata psrr.dat v(vref)
 .endc
 .end
