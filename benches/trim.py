@@ -152,15 +152,16 @@ def run_ngspice(folder, deck_name="trim.sp"):
     done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
                           errors="replace", stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
-    (folder / "trim.log").write_text(log)
+    log_path = folder / (Path(deck_name).stem + ".log")
+    log_path.write_text(log)
     errors = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
     if errors:
-        raise TrimError(f"ngspice failed ({len(errors)} error lines), first: {errors[0]}; see {folder / 'trim.log'}")
+        raise TrimError(f"ngspice failed ({len(errors)} error lines), first: {errors[0]}; see {log_path}")
     if done.returncode != 0:
-        raise TrimError(f"ngspice exited with {done.returncode}; see {folder / 'trim.log'}")
+        raise TrimError(f"ngspice exited with {done.returncode}; see {log_path}")
     fallbacks = log.count("Transient op started")
     if fallbacks:
-        print(f"trim: {fallbacks} operating points needed the transient fallback; see {folder / 'trim.log'}",
+        print(f"trim: {fallbacks} operating points needed the transient fallback; see {log_path}",
               file=sys.stderr)
     return log
 
