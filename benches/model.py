@@ -23,6 +23,7 @@ SWEEP = ROOT / "model" / "hemcurve_ref_sweep.sv"
 
 TEMPS_C = trim.SWEEP_TEMPS_C
 HELD_V = trim.TARGET_V
+NB_WINDOW_V = (0.4, 0.8)  # nb from 0 to 110 C in a working core; a dead core leaves it near 0 V
 UNIT_V = 5e-3  # across one rppd unit, about its share in the strings
 SUPPLIES_V = (1.08, 1.32)  # the specification's supply range
 KELVIN = 273.15
@@ -67,7 +68,8 @@ class ModelError(RuntimeError):
 # BLOCK RUNS
 
 def held_columns(name):
-    return {"core": ["v(xref.na)", "v(xref.nb)", "v(xref.xcore.ne)", "i(vhold)", "i(vunit)"]}.get(name, ["i(vhold)"])
+    return {"core": ["v(xref.na)", "v(xref.nb)", "v(xref.xcore.ne)", "i(vhold)", "i(vunit)"]}.get(
+        name, ["v(xref.nb)", "i(vhold)"])
 
 
 HELD_RUNS = [("core", 0, 0), ("dac", FULL_PTAT, 0), ("knee", 0, FULL_COMP)]
@@ -102,12 +104,14 @@ def block_deck(header, netlist, top, vdd):
                   f"wrdata held_{name}.dat {' '.join(held_columns(name))}"]
     lines += ["* SUPPLY AT 25 C, BOTH CODES 0", "alterparam ptat = 0", "alterparam comp = 0",
               "alterparam guess_temp = 25", "setplot new", "set supply_plot = $curplot",
-              f"let supply_vdd = vector({len(SUPPLIES_V)}) * 0", f"let supply_held = vector({len(SUPPLIES_V)}) * 0"]
+              f"let supply_vdd = vector({len(SUPPLIES_V)}) * 0", f"let supply_held = vector({len(SUPPLIES_V)}) * 0",
+              f"let supply_nb = vector({len(SUPPLIES_V)}) * 0"]
     for index, supply in enumerate(SUPPLIES_V):
-        lines += [f"alterparam vdd = {supply}", "reset", "option temp=25", "op",
+        lines += [f"alterparam vdd = {supply}", *trim.op_lines(25, "v(xref.nb)", NB_WINDOW_V, indent=""),
                   f"let {{$supply_plot}}.supply_vdd[{index}] = {supply}",
-                  f"let {{$supply_plot}}.supply_held[{index}] = i(vhold)"]
-    lines += ["setplot $supply_plot", "wrdata supply.dat supply_vdd supply_held", ".endc", "", ".end"]
+                  f"let {{$supply_plot}}.supply_held[{index}] = i(vhold)",
+                  f"let {{$supply_plot}}.supply_nb[{index}] = v(xref.nb)"]
+    lines += ["setplot $supply_plot", "wrdata supply.dat supply_vdd supply_held supply_nb", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -125,17 +129,24 @@ def read_held(folder):
             if not np.allclose(data[:, 2 * index], TEMPS_C, atol=1e-9, rtol=0):
                 raise ModelError(f"{path.name} does not run from {TEMPS_C[0]} to {TEMPS_C[-1]} C in steps of 5")
         runs[name] = {column: data[:, 2 * index + 1] for index, column in enumerate(columns)}
+        low, high = NB_WINDOW_V
+        nb = runs[name]["v(xref.nb)"]
+        if np.any(nb < low) or np.any(nb > high):
+            raise ModelError(f"{path.name} has nb outside {low} to {high} V, a dead operating point")
     return runs
 
 
 def read_supply(folder):
     path = Path(folder) / "supply.dat"
     try:
-        data = read_columns(path, 4)
+        data = read_columns(path, 6)
     except MeasureError as error:
         raise ModelError(str(error)) from None
     if data.shape[0] != len(SUPPLIES_V) or not np.allclose(data[:, 1], SUPPLIES_V, atol=1e-9, rtol=0):
         raise ModelError(f"{path.name} must hold the supplies {SUPPLIES_V}")
+    low, high = NB_WINDOW_V
+    if np.any(data[:, 5] < low) or np.any(data[:, 5] > high):
+        raise ModelError(f"{path.name} has nb outside {low} to {high} V, a dead operating point")
     return data[:, 3]
 
 

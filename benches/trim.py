@@ -28,6 +28,7 @@ WRITTEN_RESOLUTION_V = 1e-8  # wrdata keeps nine significant digits
 CROSS_CHECK_V = 1e-4  # op tolerance, a tenth of one LSB
 OP_TOLERANCES = ".option reltol=1e-6 vntol=1e-9"
 WORKING_RANGE_V = (0.5, 0.7)  # outside it an operating point found a dead state of the core
+RETRY_GUESS_C = 5  # an op outside the range is tried once more from a guess this much warmer
 
 CORNER_SECTIONS = {
     "tt": {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"},
@@ -59,6 +60,23 @@ def pick_lines(name, codes, values, target):
         "  end",
         "end",
     ]
+
+
+def op_lines(temp_c, node="v(vref)", window=WORKING_RANGE_V, indent="  "):
+    """An op at temp_c, tried once more from a warmer guess when node lies outside window.
+
+    When Newton, gmin and source stepping all fail, ngspice falls back to a transient op that holds the harness's
+    supply at its time-0 value of 0 V, so a failed op shows as a dead output. The second try starts elsewhere; if it
+    fails too, the dead value stays and the range checks of the search reject the run.
+    """
+    low, high = window
+    return [f"{indent}reset", f"{indent}option temp={temp_c}", f"{indent}op",
+            f"{indent}if {node} < {low} | {node} > {high}",
+            f"{indent}  echo retried an op at {temp_c} C from a guess at {temp_c + RETRY_GUESS_C} C",
+            f"{indent}  alterparam guess_temp = {temp_c + RETRY_GUESS_C}",
+            f"{indent}  reset", f"{indent}  option temp={temp_c}", f"{indent}  op",
+            f"{indent}  alterparam guess_temp = {temp_c}",
+            f"{indent}end"]
 
 
 def trim_deck(header, netlist, top, harness, vdd):
@@ -94,11 +112,10 @@ def trim_deck(header, netlist, top, harness, vdd):
         "",
         "* PTAT CODE AT 25 C",
         "* reset restores the deck's temperature, so it is set again after every reset.",
+        f"alterparam guess_temp = {PTAT_TEMP_C}",
         f"foreach code {code_list(PTAT_CODES)}",
         "  alterparam ptat = $code",
-        "  reset",
-        f"  option temp={PTAT_TEMP_C}",
-        "  op",
+        *op_lines(PTAT_TEMP_C),
         "  let {$ptat_plot}.ptat_code[$code] = $code",
         "  let {$ptat_plot}.ptat_vref[$code] = v(vref)",
         "end",
@@ -112,9 +129,7 @@ def trim_deck(header, netlist, top, harness, vdd):
         f"alterparam guess_temp = {COMP_TEMP_C}",
         f"foreach code {code_list(COMP_CODES)}",
         "  alterparam comp = $code",
-        "  reset",
-        f"  option temp={COMP_TEMP_C}",
-        "  op",
+        *op_lines(COMP_TEMP_C),
         "  let {$comp_plot}.comp_code[$code] = $code",
         "  let {$comp_plot}.comp_vref[$code] = v(vref)",
         "end",
@@ -160,9 +175,10 @@ def run_ngspice(folder, deck_name="trim.sp"):
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode}; see {log_path}")
     fallbacks = log.count("Transient op started")
-    if fallbacks:
-        print(f"trim: {fallbacks} operating points needed the transient fallback; see {log_path}",
-              file=sys.stderr)
+    retries = log.count("retried an op at")
+    if fallbacks or retries:
+        print(f"trim: {fallbacks} operating points needed the transient fallback and {retries} were tried again;"
+              f" see {log_path}", file=sys.stderr)
     return log
 
 

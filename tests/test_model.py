@@ -37,8 +37,8 @@ def synthetic_runs(p=KNOWN):
     runs = {
         "core": {"v(xref.na)": vbe + 4e-4, "v(xref.nb)": vbe, "v(xref.xcore.ne)": vbe - dvbe, "i(vhold)": held,
                  "i(vunit)": -model.UNIT_V / ru},
-        "dac": {"i(vhold)": held + dac},
-        "knee": {"i(vhold)": held + knee},
+        "dac": {"v(xref.nb)": vbe, "i(vhold)": held + dac},
+        "knee": {"v(xref.nb)": vbe, "i(vhold)": held + knee},
     }
     low = 1e-7
     supply = np.array([low, low + p["DVREF_DVDD"] * 0.24 / (model.N_R3 * p["RU25"])])
@@ -155,6 +155,15 @@ def test_a_missing_or_garbled_held_file_fails(tmp_path):
         model.read_held(tmp_path)
 
 
+def test_a_held_run_with_a_dead_core_fails(tmp_path):
+    runs, _ = synthetic_runs()
+    runs["knee"]["v(xref.nb)"] = runs["knee"]["v(xref.nb)"].copy()
+    runs["knee"]["v(xref.nb)"][7] = 2e-5
+    write_held(tmp_path, runs)
+    with pytest.raises(model.ModelError, match="held_knee.dat has nb outside"):
+        model.read_held(tmp_path)
+
+
 def test_a_held_file_on_other_temperatures_fails(tmp_path):
     runs, _ = synthetic_runs()
     write_held(tmp_path, runs)
@@ -166,11 +175,14 @@ def test_a_held_file_on_other_temperatures_fails(tmp_path):
         model.read_held(tmp_path)
 
 
-def test_supply_file_needs_both_supplies(tmp_path):
-    (tmp_path / "supply.dat").write_text(" 0 1.08 0 1e-7\n 1 1.2 1 1e-7\n")
+def test_supply_file_needs_both_supplies_in_a_working_core(tmp_path):
+    (tmp_path / "supply.dat").write_text(" 0 1.08 0 1e-7 0 0.61\n 1 1.2 1 1e-7 1 0.61\n")
     with pytest.raises(model.ModelError, match="supplies"):
         model.read_supply(tmp_path)
-    (tmp_path / "supply.dat").write_text(" 0 1.08 0 1e-7\n 1 1.32 1 2e-7\n")
+    (tmp_path / "supply.dat").write_text(" 0 1.08 0 1e-7 0 0.61\n 1 1.32 1 2e-7 1 0.0003\n")
+    with pytest.raises(model.ModelError, match="dead"):
+        model.read_supply(tmp_path)
+    (tmp_path / "supply.dat").write_text(" 0 1.08 0 1e-7 0 0.61\n 1 1.32 1 2e-7 1 0.61\n")
     assert list(model.read_supply(tmp_path)) == [1e-7, 2e-7]
 
 

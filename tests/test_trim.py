@@ -308,3 +308,18 @@ def test_corner_header(corner, sections):
         path = Path(line.split()[1])
         if path.exists():
             assert re.search(rf"(?im)^\.lib\s+{line.split()[2]}\s*$", path.read_text())
+
+
+# RETRIED OPERATING POINTS
+def test_an_op_outside_the_range_is_tried_once_more_from_a_warmer_guess():
+    lines = trim.op_lines(100)
+    assert lines[:3] == ["  reset", "  option temp=100", "  op"]
+    assert lines[3] == "  if v(vref) < 0.5 | v(vref) > 0.7"
+    assert "    alterparam guess_temp = 105" in lines and lines[-2:] == ["    alterparam guess_temp = 100", "  end"]
+    assert lines.count("  op") == 1 and lines.count("    op") == 1
+
+
+def test_the_search_retries_every_op():
+    deck = trim.trim_deck(Path("/h"), Path("/n"), Path("/t"), Path("/harness"), 1.2)
+    assert deck.count("retried an op at 25 C") == 1 and deck.count("retried an op at 100 C") == 1
+    assert deck.count("\n  op\n") == 2
