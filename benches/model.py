@@ -304,15 +304,15 @@ def fit(runs, supply_held, vdd):
 
 
 def residual_mv(residuals, params):
-    """Each fit's largest residual as it moves vref, in mV, from the output sum's weights at 25 C."""
+    """Each fit's largest residual as it moves vref, in mV, from the output sum's weights at 25 C. RU cancels from
+    vref, so its fit is left out here."""
     r3 = params["N_R3"] * params["RU25"]
     weights = {
-        "ru_ohm": 0.0,  # RU cancels from vref
         "vbe_v": params["N_R3"] / params["N_R1B"] * params["K_OUT"],
         "dvbe_v": params["N_R3"] / params["N_R0"] * params["K_OUT"] * (1 + params["K_BASE"]),
         "iout_a": r3, "idac_a": r3, "iknee_a": r3,
     }
-    return {name: float(np.max(np.abs(values))) * weights[name] * 1e3 for name, values in residuals.items()}
+    return {name: float(np.max(np.abs(residuals[name]))) * weight * 1e3 for name, weight in weights.items()}
 
 
 def params_text(params):
@@ -424,10 +424,12 @@ def model_bench(folder, header, netlist, top, vdd):
     (folder / "parameters.csv").write_text("name,value\n" + "".join(f"{name},{params[name]:.12g}\n"
                                                                     for name in PARAMETERS))
     return {"ptat_code": trimmed["ptat_code"], "comp_code": trimmed["comp_code"], "err": err,
-            "err_temp": TEMPS_C[where], "residual_mv": residual_mv(residuals, params), "params": params}
+            "err_temp": TEMPS_C[where], "residual_mv": residual_mv(residuals, params),
+            "residual_ru_ohm": float(np.max(np.abs(residuals["ru_ohm"]))), "params": params}
 
 
 def report(result):
+    print(f"model: largest ru fit residual {result['residual_ru_ohm']:.4g} ohm")
     for name, value in result["residual_mv"].items():
         print(f"model: largest {name.split('_')[0]} fit residual {value:.4f} mV at vref")
     print(f"model: largest distance at {result['err_temp']} C")
