@@ -71,7 +71,9 @@ Findings
        limit, so such a fault would pass.
      - The fault that must move the model reverses the ptat_code bit order, which moves the trimmed output by
        far more than 0.3 mV.
-     - Not built yet: the model and its fault are on the pending list.
+     - tests/faults/ptat_bits_reversed.patch (the DAC's bit weights in reverse order), a [[fault]] of
+       signoff/hemcurve.toml that must fail model_agreement: the search then picks ptat_code 62 and the model lies
+       30.7 mV off at tt (model bench of the patched copy, extracted core).
    * - DR-7
      - medium
      - The specification asks for a script of our own measuring LU.b and the wide-metal spacing rules. The kit's
@@ -132,8 +134,8 @@ Second reading of the plan
      - Once hc_core is drawn, the trim, stability, psrr and model benches run on the whole circuit with the
        extracted hc_core in place of its schematic, at every corner and against the same limits.
      - signoff/hemcurve.toml gives hc_core its layout and the extracted netlist of ``make extract``, so every
-       bench there simulates the drawn core, except the trim search (trim_rows_extracted in signoff/pending). The
-       model bench is not built yet.
+       bench there simulates the drawn core, the trim search and the model bench included (trim rows and
+       model_agreement in the README's results table, view "extracted core").
 
 After the first circuit
 -----------------------
@@ -187,8 +189,8 @@ core added these cases.
      - Tried first: the cold op then printed NaN temperature messages, and a trim search at the slow corner had
        not finished after 15 CPU-minutes. The benches simulate ``make extract``'s copy, with selft=0 and the
        floating-metal resistors at 1 GΩ, from tests/test_sim_netlist.py. A 'tool:' row says why.
-     - startup at slow on the extracted core (signoff run signoff/hemcurve.toml). The trim search on the
-       extracted core is still too slow (trim_rows_extracted in signoff/pending).
+     - startup and trim at slow on the extracted core (signoff run signoff/hemcurve.toml). The trim search also
+       needed the one-net dummies left out and a code-dependent op guess (doc/design_notes.md, design failures).
    * - DR-14
      - medium
      - LVS compares merged sizes within 1%, so one unit more or less of R1b or Q2 passes it.
@@ -205,10 +207,10 @@ core added these cases.
    * - DR-16
      - medium
      - The extracted core redraws every fixed-seed mismatch sample.
-     - DR-11 was closed on the schematic first. On the extracted core the 8 tt samples gave 7.9 to 12.5 ppm/C
-       once, but the trim search there is too slow for CI, so the trim rows judge the schematic core for now.
-     - tc_trimmed_mismatch in signoff/hemcurve.toml; trim_rows_extracted and the 300-sample run on the extracted
-       core stay in signoff/pending.
+     - DR-11 was closed on the schematic first, then the trim rows moved to the extracted core, whose 8 tt
+       samples give 5.9 to 14.2 ppm/C.
+     - tc_trimmed_mismatch in signoff/hemcurve.toml, on the extracted core; the 300-sample run on the extracted
+       core (``make trim-mismatch``) in doc/design_notes.md.
    * - DR-17
      - medium
      - Once hc_core drops its wire loads, the routes of na, nb and vgp to the mirror and the amplifier are

@@ -90,6 +90,23 @@ trim --corner tt`.
 - With attempt 3 the 8 samples needed ptat_code 24 to 34 and comp_code 0 to 13, and the 25 C error stayed between
   0.02 and 0.32 mV.
 
+### Trim rows on the extracted core
+
+With the fix of the design failure "Dummies and a code-blind guess on the extracted core" the trim bench simulates
+the extracted core (`signoff sim signoff/hemcurve.toml trim --corner C`, the nominal and the 8 samples of the
+mismatch rows at each corner; wall times with the nine searches side by side: tt 2 min 56 s, slow 5 min 46 s,
+fast 6 min 21 s).
+
+| Corner | Codes | 25 C error | TC | 8 samples: 25 C error | 8 samples: TC | 8 samples: codes |
+|---|---|---|---|---|---|---|
+| tt | 31, 4 | 0.223 mV | 7.26 ppm/C | 0.043 to 0.367 mV | 5.93 to 14.22 ppm/C | ptat 22 to 41, comp 1 to 13 |
+| slow | 25, 3 | 0.280 mV | 6.85 ppm/C | 0.031 to 0.335 mV | 5.67 to 12.65 ppm/C | ptat 16 to 34, comp 0 to 15 |
+| fast | 36, 8 | 0.127 mV | 10.56 ppm/C | 0.034 to 0.349 mV | 9.25 to 16.13 ppm/C | ptat 26 to 47, comp 6 to 13 |
+
+The nominal codes equal the schematic core's at all three corners, and the nominal TC moves by under 0.2 ppm/C. The
+samples differ from the schematic's because the extracted core draws its own mismatch (the schematic's 8 samples at
+tt spread from 6.1 to 19.0 ppm/C).
+
 ### The tail of the trimmed TC (DR-11)
 
 After the 25 C trim the knee can only add, so a sample whose residual slope is positive picks comp_code 0 and keeps
@@ -115,6 +132,36 @@ the attempts do not share samples.
   only above about 40 C, so a sample with a large slope keeps it over the cold third of the range. The offset-like
   errors (Mo/M2, amplifier offset, R3/R1b) set that spread. Reducing them needs larger bank units, which lowers the
   bank's loop pole and slows the start-up, and has not been tried.
+
+## Real-number model (model_agreement)
+
+model/hemcurve_ref.sv holds the first-order core, the DAC, the knee, the supply step at DC and the power-up.
+benches/model.py takes its parameters from block runs at the bench's corner, never from the trimmed curve: with vref
+held at 0.600 V by a source, one dc temperature sweep at codes 0/0 gives VBE and ΔVBE on nb and ne and the bank's
+output current, one at ptat_code 63 the DAC's full scale, one at comp_code 15 the knee's, and two ops at 25 C the
+supply step; a lone rppd unit gives RU(T). Each attempt is `signoff sim signoff/hemcurve.toml model --corner tt`
+(extracted core).
+
+| Attempt | Model | err_mv at tt | Largest fit residuals, as mV at vref |
+|---|---|---|---|
+| 1 | ΔVBE from nf, tnf and the density plus a line in T; DAC current K_PT IP; hard knee max(0, K_QK IP − K_SRC I) fitted above a quarter of its largest current | 0.506 (at 110 C) | ΔVBE 0.374, knee 0.319 at code 15, DAC 0.154 at code 63 |
+| 2 (kept) | ΔVBE and the pt current each gain a junction-leakage term exp(EA/k (1/T25 − 1/T)), EA the best of 0.20 to 1.40 eV (0.65 eV); knee as softplus, KNEE_SOFT ln(1 + exp((K_QK IP − K_SRC I)/KNEE_SOFT)) | 0.031 (at 0 C) | ΔVBE 0.015, knee 0.016, DAC 0.022, output 0.025 |
+
+- Attempt 1 failed on two measured facts. ΔVBE grows faster than any line above 60 C: beyond nf, tnf and the
+  density it gains 10 µV at 0 C, 26 µV at 25 C and 403 µV at 110 C, about doubling every 20 C, as a junction
+  leakage does. The knee is soft: its branch carries 0.9 nA at 0 C, 3.7 nA at 25 C and 140 nA at 110 C, because its
+  source leaves saturation gradually.
+- Two knee forms that are zero below their crossing and turn on smoothly above it, x − S(1 − exp(−x/S)) and
+  x²/(x + S), left 0.061 and 0.074 mV at comp_code 15 against the softplus's 0.017 mV, and put the crossing at
+  20 to 23 C. The softplus was kept, since it follows the circuit, which is not zero below its crossing either. At
+  25 C it adds 0.07 mV at comp_code 15, under a tenth of an LSB.
+- With attempt 2: slow 0.075 mV (ptat 25, comp 3), fast 0.102 mV (ptat 36, comp 8). The row binds at tt only.
+- The planted fault tests/faults/ptat_bits_reversed.patch (the DAC's bit weights in reverse order) leaves the DAC's
+  full scale unchanged. The trim search on the transistors then picks ptat_code 62, whose reversed weight is 31,
+  and the model at code 62 lies 30.7 mV off (`signoff sim` of the patched copy, model bench, tt, extracted core).
+- VDD_START and TAU_START come from the startup bench (`signoff sim signoff/hemcurve.toml startup --corner tt --at
+  ramp=1u,1m`, extracted core): on the 1 ms ramp vref passes half its value at a supply of 0.833 V, and on the
+  1 µs ramp it settles into 1% in 20.2 µs, ln(100) times TAU_START = 4.39 µs. The model has no overshoot.
 
 ## Design failures
 
@@ -154,6 +201,27 @@ the attempts do not share samples.
   0.7 V) or stopped in the transient fallback, on the extracted core and on the schematic alike. Fix: the default
   solver, and a fuller working-state guess (benches/op_guess.spice), which took a short run of twelve ops at tt on
   the extracted core from 256 s with one fallback to 73 s with none.
+
+- **Dummies and a code-blind guess on the extracted core.** Even at 1 GΩ the trim search on the extracted core had
+  not finished at tt after 12 minutes or at slow after 30, so the rows stayed on the schematic core. Two causes:
+  the extraction keeps 75 dummy devices whose terminals all sit on one net (56 npn13G2 on vss, 10 rppd, 9 PMOS),
+  whose internal nodes left the Newton matrix singular, so every op went to gmin stepping; and the op guess held
+  no levels for the DAC's bit inverters, so each new code started Newton from a wrong logic state. Fix:
+  scripts/sim_netlist.py leaves the one-net dummies out (they carry no current and load no node), the guess gives
+  the inverters, buffers and cell nodes from the codes and the core nodes from a temperature slope, and the sweep
+  from 0 to 110 C is one dc temp sweep that starts each point from the last. A hand run of six ops on the
+  extracted core then took 15 to 27 Newton iterations each and 5 s in all, and
+  `signoff sim signoff/hemcurve.toml trim --corner tt` (nine searches, extracted core) 2 min 56 s.
+
+- **A failed op read as a dead output.** In the first 300-sample run on the extracted core (`make trim-mismatch`)
+  sample 281 stopped: its op at 100 C and comp_code 10 failed Newton, gmin and source stepping, and ngspice's
+  transient fallback, which holds the harness's supply at its time-0 value of 0 V, returned vref = 0.33 mV with the
+  supply off. The range check of the search rejected it, as it should. Neither a 200 µs fallback (0.60045 V, 75 µV
+  from the neighbouring codes' step) nor the ramp started at vdd (1.036 V, mid start-up) gave the operating point.
+  Fix: an op outside the working range is tried once more from a guess 5 C warmer (benches/trim.py, op_lines),
+  which gave 0.60036 V there; a second failure still stops the run. The sample then trims to ptat_code 37,
+  comp_code 5 and 8.63 ppm/C. In the second run, with the retry, no other sample tried an op again and the 299
+  other samples printed the same figures as in the first.
 
 ## Amplifier loop (amp_phase_margin)
 
@@ -257,10 +325,29 @@ that was tried and dropped (KLU, which left dead operating points), so the trim 
 
 ## Mismatch runs of the trim search
 
-Each run is the two-step trim search with the sweep from 0 to 110 C, over fixed-seed mismatch samples of the
-schematic (`signoff sim signoff/hemcurve.toml trim --corner C --samples N --schematic`). The extracted core redraws
-every sample (its dummies take draws of their own), and with it a trim search takes about 4 CPU-minutes against
-65 s, so these runs stayed on the schematic. CI runs the 8-sample row at tt on the extracted core.
+Each run is the two-step trim search with the sweep from 0 to 110 C, over fixed-seed mismatch samples. The runs of
+the table below are of the schematic (`signoff sim signoff/hemcurve.toml trim --corner C --samples N --schematic`),
+made while the trim search on the extracted core was too slow. CI runs the 8-sample rows at every corner on the
+extracted core (section "Trim rows on the extracted core").
+
+**300 samples on the extracted core.** `make trim-mismatch` (`signoff sim signoff/hemcurve.toml trim --corner tt
+--samples 300`, fixed seeds 1 to 300, about 70 minutes on 8 cores), second run, after the retry of the design
+failure "A failed op read as a dead output"; codes counted from each sample's command.log:
+
+| Figure | Result |
+|---|---|
+| Trimmed TC, worst / median | 25.16 ppm/C (sample 271) / 8.77 ppm/C |
+| Samples above 10 / above 20 ppm/C | 83 (27.7%) / 1 (0.3%); 217 at or below 10 ppm/C |
+| 25 C error after trim | 0.002 to 0.447 mV |
+| ptat_code | 16 to 44, none at 0 or 63 |
+| comp_code | 0 to 15, 28 samples at 0 and 2 at 15 |
+
+- The one sample above 20 ppm/C, 271, picked comp_code 0 (ptat_code 44): its residual slope after the 25 C trim is
+  positive, which the knee, adding only, cannot take out. That is the tail of DR-11, whose three attempts are
+  recorded above on the schematic; on the extracted core its tail is one sample in 300. The next worst are
+  19.1 ppm/C (comp_code 0), 18.0 ppm/C (comp_code 0) and 17.1 ppm/C (comp_code 15). The specification's row holds
+  8 samples (tc_trimmed_mismatch), all of which meet it.
+- The two samples at comp_code 15 would have wanted more knee; no sample needs a ptat_code beyond its range.
 
 | Corner | Samples | Worst | Median | Above 10 / 20 ppm/C | ptat_code | comp_code 0 / 15 |
 |---|---|---|---|---|---|---|
@@ -272,8 +359,8 @@ every sample (its dummies take draws of their own), and with it a trim search ta
 - The tt runs were made before the start-up sense grew to 32 units (design failures above), which changes nothing
   at tt, where the leak reference carries a few nA. The slow and fast runs are of the final circuit. Before the
   change the fast run had one sample at 68.4 ppm/C.
-- The 300-sample run was stopped after 79 samples to free the machine; no sample of those exceeded 20 ppm/C. It
-  was not run on the extracted core (about 20 CPU-hours), which stays in signoff/pending.
+- The 300-sample run on the schematic was stopped after 79 samples to free the machine; no sample of those
+  exceeded 20 ppm/C. The 300-sample run on the extracted core is above.
 - ptat_code never reached an end of its range (19 to 51 of 0 to 63). comp_code did: at slow 12 samples picked 0 and
   2 picked 15, at fast one picked 15. Those samples keep part of their residual slope, and the three above 20 ppm/C
   at slow and fast are among them. The binding mismatch row holds 8 samples at tt, where every sample met it.
@@ -303,7 +390,34 @@ counts add a few resistor units).
 | LVS | 417 devices and 12 ports match |
 | Own rules (wide-line spacing, LU.b with contacted ties) | no marker in six rules |
 | Unit counts | R0 28, R1a 44, R1b 132, R3 38, Q1 16, Q2 128, Qt 4, Qk 4, balance 8, all equal to the schematic |
-| core_dvbe (Q1 against Q2, ΔVBE/VT at forced currents) | 3.220 / 3.245 / 3.250 at tt / slow / fast, as the schematic |
+| core_dvbe (Q1 against Q2, ΔVBE/VT at forced currents) | 3.2341 / 3.2577 / 3.2618 at tt / slow / fast (`signoff run signoff/hc_core.toml`, extracted); the schematic gives 3.2342 / 3.2576 / 3.2618 (`signoff sim signoff/hc_core.toml core_bias --schematic`) |
+
+### Schematic against extracted core, row by row
+
+Extracted: `signoff run signoff/hemcurve.toml` (make signoff), hc_core from `make extract`. Schematic: the same
+benches with `signoff sim signoff/hemcurve.toml BENCH --schematic`. The other blocks are schematics in both. Figures
+are tt / slow / fast unless a row says otherwise.
+
+| Row | Schematic core | Extracted core |
+|---|---|---|
+| vout_typical, vout_corners (V) | 0.60099 / 0.60511 / 0.59659 | 0.60099 / 0.60511 / 0.59659 |
+| vout_trimmed (mV) | 0.222 / 0.279 / 0.125 | 0.223 / 0.280 / 0.127 |
+| Trim codes | 31, 4 / 25, 3 / 36, 8 | 31, 4 / 25, 3 / 36, 8 |
+| tc_trimmed (ppm/C) | 7.25 / 6.75 / 10.55 | 7.26 / 6.85 / 10.56 |
+| startup_settle, 1 µs ramp (µs) | 20.1 / 30.5 / 16.6 | 20.2 / 30.5 / 16.6 |
+| amp_phase_margin (deg) | 67.3 / 64.4 / 74.2 | 66.7 / 63.7 / 73.9 |
+| psrr_dc (dB) | 98.04 / 64.08 / 48.86 | 97.92 / 64.06 / 48.86 |
+| supply_current, tt at 0 / 25 / 110 C (µA) | 13.74 / 13.84 / 14.15 | 13.74 / 13.84 / 14.15 |
+| model_agreement, tt (mV) | 0.0312 | 0.0313 |
+| vout_mismatch, 40 samples at slow (sigma/mean) | 0.00468 | 0.00642 |
+| vout_trimmed_mismatch, 8 samples at tt (mV) | 0.038 to 0.285 | 0.043 to 0.367 |
+| tc_trimmed_mismatch, 8 samples at tt (ppm/C) | 6.12 to 19.00 | 5.93 to 14.22 |
+
+- The nominal rows move by no more than 0.1 ppm/C, 0.7° of phase margin and 0.12 dB of supply rejection; the
+  drawn core's wiring costs a little phase margin and next to nothing at DC.
+- The mismatch rows differ because the extracted netlist draws its own samples: its devices are numbered and
+  ordered otherwise, so the same seed gives other draws. Leaving the one-net dummies out also redrew them, which
+  moved vout_mismatch on the extracted core from 0.00529 to 0.00642, still inside 0.00666.
 
 Layout faults (tests/faults):
 
