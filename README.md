@@ -123,9 +123,9 @@ runs the trim search on the transistors, runs the model at the trimmed codes and
 distance between the two curves. Its run folder holds hemcurve_ref_params.svh, parameters.csv, codes.txt,
 curves.csv and knee.csv.
 
-In a clean clone on 8 cores the whole of .ci/run took 356 s, within the 30 minutes that CI aims at. Its last
-signoff verdicts are SIGNOFF PASS for hc_core and crossings, and SIGNOFF OPEN for hemcurve, whose one failing row
-(model_agreement) stands in signoff/pending.
+In a clean clone on 8 cores the whole of .ci/run took 583 s, within the 30 minutes that CI aims at. Its last
+signoff verdicts are SIGNOFF PASS for hemcurve, hc_core and crossings. CI ends by printing signoff/pending, which
+holds the 'tool:' rows below and the stretch row's miss at the fast corner.
 
 Other make targets are design runs whose results are kept in doc/design_notes.md and doc/design_review.rst:
 `ratio-sweep`, `knee`, `core-bias`, `crossings` (the shortest benches at ten corner crossings) and `trim-mismatch`
