@@ -441,19 +441,14 @@ def report(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(trim.CORNER_SECTIONS),
-                        help="run outside signoff, in build/model/CORNER, on the schematics")
+                        help="run outside signoff, in build/model-bench/CORNER, on the schematics")
     args = parser.parse_args(argv)
     try:
         if args.corner:
-            setup = trim.corner_setup(args.corner, None, trim.DEFAULT_TOP)
-            setup["folder"] = trim.design_folder(ROOT / "build" / "model-bench" / args.corner, args.corner)
-            setup["header"] = setup["folder"] / "header.spice"
-            setup["netlist"] = setup["folder"] / "cells.spice"
+            setup = trim.corner_setup(args.corner, None, trim.DEFAULT_TOP, ROOT / "build" / "model-bench" / args.corner)
         else:
             setup = trim.environment_setup(trim.DEFAULT_TOP)
-        for key in ["header", "netlist", "top"]:
-            if not Path(setup[key]).is_file():
-                raise ModelError(f"{key} file {setup[key]} does not exist")
+        trim.check_setup(setup)
         result = model_bench(**setup)
     except (ModelError, trim.TrimError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -318,8 +318,8 @@ def environment_setup(top):
     }
 
 
-def corner_setup(corner, vdd, top):
-    folder = design_folder(ROOT / "build" / "trim" / corner, corner)
+def corner_setup(corner, vdd, top, folder=None):
+    folder = design_folder(folder or ROOT / "build" / "trim" / corner, corner)
     return {
         "folder": folder,
         "header": folder / "header.spice",
@@ -327,6 +327,15 @@ def corner_setup(corner, vdd, top):
         "top": top,
         "vdd": CORNER_VDD[corner] if vdd is None else vdd,
     }
+
+
+def check_setup(setup):
+    """A usable supply and the three files that a run includes."""
+    if not math.isfinite(setup["vdd"]) or setup["vdd"] <= 0:
+        raise TrimError(f"supply {setup['vdd']} V is not usable")
+    for key in ["header", "netlist", "top"]:
+        if not Path(setup[key]).is_file():
+            raise TrimError(f"{key} file {setup[key]} does not exist")
 
 
 def main(argv=None):
@@ -343,11 +352,7 @@ def main(argv=None):
             setup = corner_setup(args.corner, args.vdd, args.top)
         else:
             setup = environment_setup(args.top)
-        if not math.isfinite(setup["vdd"]) or setup["vdd"] <= 0:
-            raise TrimError(f"supply {setup['vdd']} V is not usable")
-        for key in ["header", "netlist", "top"]:
-            if not setup[key].is_file():
-                raise TrimError(f"{key} file {setup[key]} does not exist")
+        check_setup(setup)
         result = trim(**setup)
     except (TrimError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
