@@ -342,6 +342,23 @@ failure "A failed op read as a dead output"; codes counted from each sample's co
 | ptat_code | 16 to 44, none at 0 or 63 |
 | comp_code | 0 to 15, 28 samples at 0 and 2 at 15 |
 
+**40 samples on the extracted core at each corner.** `signoff sim signoff/hemcurve.toml trim --corner C
+--samples 40` (fixed seeds 1 to 40, after the retry fix), outside CI; the tt row is samples 1 to 40 of the
+300-sample run, whose seeds are the same. Codes counted from each sample's command.log.
+
+| Corner | Worst | Median | Above 10 / 20 ppm/C | 25 C error | ptat_code | comp_code | at comp_code 0 / 15 |
+|---|---|---|---|---|---|---|---|
+| tt | 14.22 ppm/C | 8.87 ppm/C | 11 / 0 | 300-sample range above | 21 to 43 | 0 to 15 | 2 / 1 |
+| slow (ss, 1.08 V) | 19.43 ppm/C | 7.99 ppm/C | 12 / 0 | 0.004 to 0.383 mV | 15 to 36 | 0 to 15 | 9 / 3 |
+| fast (ff, 1.32 V) | 16.86 ppm/C | 11.04 ppm/C | 29 / 0 | 0.002 to 0.403 mV | 25 to 49 | 3 to 15 | 0 / 1 |
+
+- The trim ranges cover the pre-trim spread of ptat_code at every corner: no sample sits at 0 or 63. comp_code
+  reaches both ends. At slow, three samples picked 15 with their 100 C reading still 0.19 to 0.41 mV below the
+  25 C one (each read from the sample's ptat.dat and comp.dat), so a code above 15 would have matched the two
+  readings better; they end at 12.6, 12.8 and 10.9 ppm/C, within 20. The fast sample at 15 (16.9 ppm/C) already
+  reads 0.08 mV above its 25 C reading there, so 15 was its best code. The samples at 0 (nine at slow, the worst
+  19.4 ppm/C) have a rising residual slope, which no knee code can take out, since the knee only adds.
+
 - The one sample above 20 ppm/C, 271, picked comp_code 0 (ptat_code 44): its residual slope after the 25 C trim is
   positive, which the knee, adding only, cannot take out. That is the tail of DR-11, whose three attempts are
   recorded above on the schematic; on the extracted core its tail is one sample in 300. The next worst are
