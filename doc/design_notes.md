@@ -353,7 +353,7 @@ failure "A failed op read as a dead output"; codes counted from each sample's co
 | fast (ff, 1.32 V) | 16.86 ppm/C | 11.04 ppm/C | 29 / 0 | 0.002 to 0.403 mV | 25 to 49 | 3 to 15 | 0 / 1 |
 
 - The trim ranges cover the pre-trim spread of ptat_code at every corner: no sample sits at 0 or 63. comp_code
-  reaches both ends. At slow, three samples picked 15 with their 100 C reading still 0.19 to 0.41 mV below the
+  reaches both ends. At slow, three samples picked 15 with their 100 C reading still 0.18 to 0.41 mV below the
   25 C one (each read from the sample's ptat.dat and comp.dat), so a code above 15 would have matched the two
   readings better; they end at 12.6, 12.8 and 10.9 ppm/C, within 20. The fast sample at 15 (16.9 ppm/C) already
   reads 0.08 mV above its 25 C reading there, so 15 was its best code. The samples at 0 (nine at slow, the worst
