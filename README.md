@@ -79,8 +79,8 @@ The model row binds at tt only; the slow and fast figures in brackets come from
 
 The fast corner misses the stretch row (10 ppm/C), which gates nothing, by 0.6 ppm/C. The 97.9 dB at tt is a near cancellation of supply
 paths at that one corner, not a margin; the fast figure (48.9 dB) is the smallest. Longer runs outside CI (300
-mismatch samples of the trim search at tt on the extracted core, 40 at each corner on the schematic, ten corner
-crossings) are in doc/design_notes.md.
+mismatch samples of the trim search at tt and 40 at slow and fast, all on the extracted core, earlier runs on the
+schematic, ten corner crossings) are in doc/design_notes.md.
 
 ![The drawn core](doc/hc_core.png)
 
