@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
-from measure import MeasureError, read_columns  # noqa: E402
+from measure import MeasureError, read_columns, read_table  # noqa: E402
 
 ROOT = trim.ROOT
 MODEL = ROOT / "model" / "hemcurve_ref.sv"
@@ -354,23 +354,13 @@ def model_curve(folder, ptat, comp, vdd):
 
 
 def read_curve(path):
+    """A temp_c,vref_v curve on TEMPS_C."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
-    if not lines or lines[0].strip() != "temp_c,vref_v":
-        raise ModelError(f"{Path(path).name} lacks its temp_c,vref_v header")
-    try:
-        rows = [[float(field) for field in line.split(",")] for line in lines[1:] if line.strip()]
-    except ValueError:
-        raise ModelError(f"{Path(path).name} holds text that is not a number") from None
-    if any(len(row) != 2 for row in rows):
-        raise ModelError(f"{Path(path).name} must hold two fields on every row")
-    data = np.array(rows, dtype=float).reshape(-1, 2)
+        data = read_table(path, ["temp_c", "vref_v"])
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
     if data.shape[0] != len(TEMPS_C) or not np.array_equal(data[:, 0], np.asarray(TEMPS_C, dtype=float)):
         raise ModelError(f"{Path(path).name} does not run from {TEMPS_C[0]} to {TEMPS_C[-1]} C in steps of 5")
-    if not np.all(np.isfinite(data[:, 1])):
-        raise ModelError(f"{Path(path).name} holds a value that is not finite")
     return data[:, 1]
 
 

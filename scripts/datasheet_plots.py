@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import SETTLE_BAND, MeasureError, box_tc_ppm, read_columns, unity_crossing  # noqa: E402
+from measure import (  # noqa: E402
+    SETTLE_BAND, MeasureError, box_tc_ppm, existing, read_columns, read_table, unity_crossing)
 
 CORNERS = ["tt", "slow", "fast"]
 RAMPS = {"1u": ("us", 1e6), "1m": ("ms", 1e3)}
@@ -25,41 +26,6 @@ DPI = 100
 
 
 # READERS
-
-def existing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    return path
-
-
-def read_table(path, names):
-    path = existing(path)
-    try:
-        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = [name.strip() for name in lines[0].split(",")]
-    if header != names:
-        raise MeasureError(f"{path} must begin with the header {','.join(names)}, not {lines[0]!r}")
-
-    rows = [line.split(",") for line in lines[1:]]
-    if len(rows) < 2:
-        raise MeasureError(f"{path} needs at least two rows of data")
-    if any(len(row) != len(names) for row in rows):
-        raise MeasureError(f"{path} must hold {len(names)} columns on every line")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path} holds text that is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: {names[0]} must rise from row to row")
-    return data
-
 
 def read_sweep(path):
     """Frequency and complex value from a wrdata file of one complex vector."""

@@ -196,7 +196,7 @@ def test_curve_reader_refuses_what_is_not_a_curve(tmp_path):
         path.write_text("\n".join(lines) + "\n")
         with pytest.raises(model.ModelError):
             model.read_curve(path)
-    with pytest.raises(model.ModelError, match="cannot read"):
+    with pytest.raises(model.ModelError, match="is missing"):
         model.read_curve(tmp_path / "missing.csv")
 
 
