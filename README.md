@@ -123,7 +123,7 @@ runs the trim search on the transistors, runs the model at the trimmed codes and
 distance between the two curves. Its run folder holds hemcurve_ref_params.svh, parameters.csv, codes.txt,
 curves.csv and knee.csv.
 
-In a clean clone on 8 cores the whole of .ci/run took 595 s, within the 30 minutes that CI aims at. Its last
+In a clean clone on 8 cores the whole of .ci/run took 561 s, within the 30 minutes that CI aims at. Its last
 signoff verdicts are SIGNOFF PASS for hemcurve, hc_core and crossings. CI ends by printing signoff/pending, which
 holds the 'tool:' rows below and the stretch row's miss at the fast corner.
 
