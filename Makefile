@@ -1,15 +1,25 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 # The locked limits file is included by a configuration and is not one itself.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists gds extract own-drc unit-count layout-png check-netlists test trim trim-mismatch crossings ratio-sweep knee core-bias signoff ci clean model-test datasheet-plots
+.PHONY: all venv fresh-trim netlists gds extract own-drc unit-count layout-png check-netlists test trim trim-mismatch crossings ratio-sweep knee core-bias signoff ci clean model-test datasheet-plots
 
 all: netlists gds
 
+# PYTHON ENVIRONMENT
+# Every target that runs Python builds or reuses this one environment, the one that .ci/run uses too.
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
 # GENERATED NETLISTS
-netlists:
+netlists: venv
 	$(PYTHON) scripts/gen_core.py -o spice/hc_core.spice
 	$(PYTHON) scripts/gen_ptat_dac.py spice/hc_ptat_dac.spice
 
@@ -20,32 +30,37 @@ gds:
 
 # signoff's extraction turns npn13G2 self-heating back on and ties floating metal through 1e15 ohm, which made every
 # op of the trim search fall back to slow gmin stepping. The benches simulate a copy with both changed.
-extract: gds
+extract: gds venv
 	signoff extract signoff/hc_core.toml hc_core
 	$(PYTHON) scripts/sim_netlist.py build/extracted/hc_core.spice build/extracted/hc_core_sim.spice
 
 # signoff takes no own rule decks in an analog configuration, so they run here.
-own-drc: gds
+own-drc: gds venv
 	$(PYTHON) scripts/own_drc.py build/gds/hc_core.gds --top hc_core
 
 # LVS compares merged sizes within 1%, so every string and group is counted exactly here.
 unit-count: extract
 	$(PYTHON) scripts/unit_count.py --schematic spice/hc_core.spice --extracted build/extracted/hc_core.spice
 
-layout-png: gds
+layout-png: gds venv
 	klayout -zz -r scripts/layout_png.py -rd input=build/gds/hc_core.gds -rd output=doc/hc_core.png
 
 check-netlists: netlists
 	git diff --exit-code -- spice/hc_core.spice spice/hc_ptat_dac.spice
 
 # OWN TESTS
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: TRIM SEARCH AND 0 TO 110 C CURVE
-trim:
+trim: venv
 	$(PYTHON) benches/trim.py --corner $(CORNER)
 	$(PYTHON) scripts/plot_curve.py build/trim/$(CORNER)/curve.csv build/trim/$(CORNER)/curve.png
+
+# The main job from a clean clone of the last commit, with its own environment, as a new user runs it.
+fresh-trim:
+	rm -rf build/fresh && git clone -q . build/fresh
+	$(MAKE) -C build/fresh trim PYTHON=build/venv/bin/python3
 
 # 300 MISMATCH SAMPLES OF THE TRIM SEARCH, TT (VIEW=--schematic for the schematic core)
 trim-mismatch:
@@ -63,13 +78,13 @@ crossings:
 	done; exit $$status
 
 # DESIGN RUNS
-ratio-sweep:
+ratio-sweep: venv
 	$(PYTHON) scripts/ratio_sweep.py --corner $(CORNER)
 
-knee:
+knee: venv
 	$(PYTHON) scripts/knee.py --corner $(CORNER)
 
-core-bias:
+core-bias: venv
 	$(PYTHON) scripts/core_bias.py --corner ss --temp 110
 
 # REAL-NUMBER MODEL
@@ -77,7 +92,7 @@ core-bias:
 MODEL_BUILD := build/model
 SWEEP_ARGS := +ptat=32 +comp=8 +vdd=1.2 +out=$(MODEL_BUILD)/sweep.csv
 
-model-test:
+model-test: venv
 	@rm -rf $(MODEL_BUILD) && mkdir -p $(MODEL_BUILD)
 	iverilog -g2012 -o $(MODEL_BUILD)/hemcurve_ref_tb.vvp model/hemcurve_ref.sv model/hemcurve_ref_tb.sv
 	vvp -n $(MODEL_BUILD)/hemcurve_ref_tb.vvp > $(MODEL_BUILD)/hemcurve_ref_tb.log 2>&1; status=$$?; \
@@ -99,10 +114,11 @@ model-test:
 	grep -q 'hemcurve_ref_params.svh not found' $(MODEL_BUILD)/no_params.log
 	vvp -n $(MODEL_BUILD)/hemcurve_ref_sweep.vvp $(filter-out +out=%,$(SWEEP_ARGS)) | grep -q 'FATAL.*missing +out='
 	vvp -n $(MODEL_BUILD)/hemcurve_ref_sweep.vvp $(filter-out +ptat=%,$(SWEEP_ARGS)) +ptat=3x | grep -q 'FATAL.*+ptat=3x'
+	vvp -n $(MODEL_BUILD)/hemcurve_ref_sweep.vvp $(filter-out +comp=%,$(SWEEP_ARGS)) +comp=-16 | grep -q 'FATAL.*+comp=-16'
 
 # DATASHEET PLOTS
 # DATASHEET_ARGS passes other folders and flags, see scripts/datasheet_plots.py --help.
-datasheet-plots:
+datasheet-plots: venv
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_ARGS)
 
 # SIGNOFF
@@ -115,7 +131,7 @@ signoff: extract
 	  [ $$rc -eq 0 ] || status=1; \
 	done; exit $$status
 
-ci: check-netlists test model-test own-drc unit-count signoff
+ci: check-netlists test model-test own-drc unit-count fresh-trim signoff
 
 clean:
 	rm -rf build

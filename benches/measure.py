@@ -75,7 +75,7 @@ def nearest_code(codes, values, target):
         raise MeasureError("codes and values differ in length")
     if len(set(codes)) != len(codes):
         raise MeasureError("a code appears twice")
-    return min(zip(codes, values), key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+    return min(zip(codes, values), key=lambda pair: (abs(pair[1] - target), abs(pair[0]), pair[0]))[0]
 
 
 # START-UP

@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import gen_core  # noqa: E402
 import trim  # noqa: E402
 from measure import MeasureError, read_columns, read_table  # noqa: E402
 
@@ -32,17 +34,17 @@ TNOM = 300.15
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# DESIGN RATIOS, FROM THE NETLISTS
-N_R0 = 28  # rppd units of R0, R1b and R3 (spice/hc_core.spice)
-N_R1B = 132
-N_R3 = 38
+# DESIGN RATIOS, FROM THE CORE'S GENERATOR
+N_R0 = gen_core.R0_UNITS
+N_R1B = gen_core.R1B_UNITS
+N_R3 = gen_core.R3_UNITS
 DENSITY = 24  # Q1 carries 3 units on 16 HBTs, Q2 one unit on 128
 NF = 1.018  # npn13G2 forward emission coefficient and its temperature coefficient, the kit's model card
 TNF = 1.5e-4
 FULL_PTAT = 63
 K_LSB = 1 / 112  # one DAC source finger against the 112 of the pt diode
 FULL_COMP = 15
-K_KLSB = 1 / 160  # one knee output finger against the 160 of the knee diode
+K_KLSB = 1 / gen_core.KNEE_DIODE_FINGERS  # one knee output finger against the knee diode
 EV_PER_KELVIN = 8.617333262e-5
 EA_GRID_EV = np.round(np.arange(0.20, 1.41, 0.01), 2)  # activation energies tried for the leakage
 KNEE_SOFT_GRID_A = np.geomspace(1e-10, 1e-6, 121)  # knee widths tried, 10 to a decade
@@ -58,7 +60,7 @@ TAU_START = 20.2e-6 / math.log(100)
 
 PARAMETERS = ["RU25", "RTC1", "RTC2", "N_R0", "N_R1B", "N_R3", "VG0", "VBE25", "ETA", "NF", "TNF", "DENSITY",
               "DVBE_E0", "DVBE_E1", "DVBE_LEAK", "EA_LEAK", "K_BASE", "K_OUT", "K_PT", "IPT_LEAK", "K_LSB", "K_QK",
-              "K_SRC", "KNEE_SOFT", "K_KLSB", "DVREF_DVDD", "VDD_NOM", "VDD_START", "TAU_START"]
+              "K_SRC", "KNEE_SOFT", "K_KLSB", "K_NEG", "DVREF_DVDD", "VDD_NOM", "VDD_START", "TAU_START"]
 
 
 class ModelError(RuntimeError):
@@ -72,7 +74,7 @@ def held_columns(name):
         name, ["v(xref.nb)", "i(vhold)"])
 
 
-HELD_RUNS = [("core", 0, 0), ("dac", FULL_PTAT, 0), ("knee", 0, FULL_COMP)]
+HELD_RUNS = [("core", 0, 0), ("dac", FULL_PTAT, 0), ("knee", 0, FULL_COMP), ("taken", 0, -FULL_COMP)]
 
 
 def block_deck(header, netlist, top, vdd):
@@ -98,7 +100,7 @@ def block_deck(header, netlist, top, vdd):
         ".control",
     ]
     for name, ptat, comp in HELD_RUNS:
-        lines += [f"* {name.upper()}: ptat_code {ptat}, comp_code {comp}",
+        lines += [f"* {name.upper()}: ptat_code {ptat}, signed knee code {comp}",
                   f"alterparam ptat = {ptat}", f"alterparam comp = {comp}", f"alterparam guess_temp = {first}",
                   "reset", f"dc temp {first} {last} {step}",
                   f"wrdata held_{name}.dat {' '.join(held_columns(name))}"]
@@ -259,6 +261,15 @@ def fit_knee(ip, unit, iknee):
     return {"K_QK": float(k_qk), "K_SRC": float(k_src), "KNEE_SOFT": float(width)}, residual * FULL_COMP * K_KLSB
 
 
+def fit_taken(added, taken):
+    """The knee current that comp_sign takes out of vref against the one it adds at the same code, hot half only."""
+    hot = added > 0.25 * float(np.max(added))
+    if np.count_nonzero(hot) < 2:
+        raise ModelError("the knee is open at fewer than two temperatures")
+    (k_neg,), residual = least_squares([added[hot]], -taken[hot])
+    return {"K_NEG": float(k_neg)}, residual
+
+
 def fit(runs, supply_held, vdd):
     """All parameters of the model from the block runs, with each fit's residual."""
     kelvin = np.asarray(TEMPS_C, dtype=float) + KELVIN
@@ -297,6 +308,8 @@ def fit(runs, supply_held, vdd):
     knee = runs["knee"]["i(vhold)"] - core["i(vhold)"]
     found, residuals["iknee_a"] = fit_knee(ip, unit, knee)
     params.update(found)
+    found, residuals["itaken_a"] = fit_taken(knee, runs["taken"]["i(vhold)"] - core["i(vhold)"])
+    params.update(found)
 
     low, high = supply_held
     params["DVREF_DVDD"] = N_R3 * params["RU25"] * (high - low) / (SUPPLIES_V[1] - SUPPLIES_V[0])
@@ -310,7 +323,7 @@ def residual_mv(residuals, params):
     weights = {
         "vbe_v": params["N_R3"] / params["N_R1B"] * params["K_OUT"],
         "dvbe_v": params["N_R3"] / params["N_R0"] * params["K_OUT"] * (1 + params["K_BASE"]),
-        "iout_a": r3, "idac_a": r3, "iknee_a": r3,
+        "iout_a": r3, "idac_a": r3, "iknee_a": r3, "itaken_a": r3,
     }
     return {name: float(np.max(np.abs(residuals[name]))) * weight * 1e3 for name, weight in weights.items()}
 
@@ -405,15 +418,15 @@ def model_bench(folder, header, netlist, top, vdd):
     runs = read_held(blocks)
     params, residuals, extra = fit(runs, read_supply(blocks), vdd)
     (folder / "hemcurve_ref_params.svh").write_text(params_text(params))
-    model = model_curve(folder, trimmed["ptat_code"], trimmed["comp_code"], vdd)
+    model = model_curve(folder, trimmed["ptat_code"], trimmed["comp"], vdd)
     err, where = largest_distance(trimmed["sweep_vref"], model)
 
     write_rows(folder / "curves.csv", ["temp_c", "circuit_v", "model_v"], [TEMPS_C, trimmed["sweep_vref"], model])
     write_rows(folder / "knee.csv", ["temp_c", "iknee_a"], [TEMPS_C, extra["knee_branch_a"]])
-    (folder / "codes.txt").write_text(f"ptat_code = {trimmed['ptat_code']}\ncomp_code = {trimmed['comp_code']}\n")
+    (folder / "codes.txt").write_text(f"ptat_code = {trimmed['ptat_code']}\ncomp = {trimmed['comp']}\n")
     (folder / "parameters.csv").write_text("name,value\n" + "".join(f"{name},{params[name]:.12g}\n"
                                                                     for name in PARAMETERS))
-    return {"ptat_code": trimmed["ptat_code"], "comp_code": trimmed["comp_code"], "err": err,
+    return {"ptat_code": trimmed["ptat_code"], "comp": trimmed["comp"], "err": err,
             "err_temp": TEMPS_C[where], "residual_mv": residual_mv(residuals, params),
             "residual_ru_ohm": float(np.max(np.abs(residuals["ru_ohm"]))), "params": params}
 
@@ -424,7 +437,8 @@ def report(result):
         print(f"model: largest {name.split('_')[0]} fit residual {value:.4f} mV at vref")
     print(f"model: largest distance at {result['err_temp']} C")
     print(f"ptat_code = {result['ptat_code']}")
-    print(f"comp_code = {result['comp_code']}")
+    print(f"comp_sign = {int(result['comp'] < 0)}")
+    print(f"comp_code = {abs(result['comp'])}")
     print(f"err_mv = {result['err'] * 1e3:.4f}")
 
 

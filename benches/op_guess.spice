@@ -24,5 +24,7 @@
 .nodeset v(xref.xdac.inverted0)={vdd*(1-floor(ptat/1)+2*floor(ptat/2))} v(xref.xdac.buffered0)={vdd*(floor(ptat/1)-2*floor(ptat/2))}
 .nodeset v(xref.xdac.cell5)=0.69 v(xref.xdac.cell4)=0.69 v(xref.xdac.cell3)=0.69 v(xref.xdac.cell2)=0.69
 .nodeset v(xref.xdac.cell1)=0.69 v(xref.xdac.cell0)=0.69
-.nodeset v(xref.xcore.kc3)={0.25+0.35*(floor(comp/8)-2*floor(comp/16))} v(xref.xcore.kc2)={0.25+0.35*(floor(comp/4)-2*floor(comp/8))}
-.nodeset v(xref.xcore.kc1)={0.25+0.35*(floor(comp/2)-2*floor(comp/4))} v(xref.xcore.kc0)={0.25+0.35*(floor(comp/1)-2*floor(comp/2))}
+.nodeset v(xref.xcore.kc3)={0.25+0.35*(floor(abs(comp)/8)-2*floor(abs(comp)/16))} v(xref.xcore.kc2)={0.25+0.35*(floor(abs(comp)/4)-2*floor(abs(comp)/8))}
+.nodeset v(xref.xcore.kc1)={0.25+0.35*(floor(abs(comp)/2)-2*floor(abs(comp)/4))} v(xref.xcore.kc0)={0.25+0.35*(floor(abs(comp)/1)-2*floor(abs(comp)/2))}
+.nodeset v(xref.xcore.ks)={0.6-0.3*max(0, -sgn(comp))} v(xref.xcore.knd)={0.3*max(0, -sgn(comp))}
+.nodeset v(xref.xcore.sign_b)={vdd*(1-max(0, -sgn(comp)))}

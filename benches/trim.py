@@ -19,7 +19,7 @@ DEFAULT_TOP = ROOT / "spice" / "hemcurve_ref.spice"
 
 TARGET_V = 0.600
 PTAT_CODES = list(range(64))
-COMP_CODES = list(range(16))
+COMP_CODES = list(range(-15, 16))  # signed: comp_sign 1 below zero, comp_code the magnitude
 PTAT_TEMP_C = 25
 COMP_TEMP_C = 100
 SWEEP_STEP_C = 5
@@ -48,15 +48,21 @@ def code_list(codes):
     return " ".join(str(code) for code in codes)
 
 
+def search_order(codes):
+    """Codes in the order of a tie-break: smaller magnitude first, then the lower code."""
+    return sorted(codes, key=lambda code: (abs(code), code))
+
+
 def pick_lines(name, codes, values, target):
-    # A strict comparison over rising codes keeps the lower code on a tie.
+    # A strict comparison in search order keeps the code of smaller magnitude, then the lower one, on a tie.
+    order = [codes.index(code) for code in search_order(codes)]
     return [
-        f"let {name}_pick = {codes[0]}",
-        f"let {name}_best = abs({values}[{codes[0]}] - {target})",
-        f"foreach code {code_list(codes[1:])}",
-        f"  if abs({values}[$code] - {target}) < {name}_best",
-        f"    let {name}_best = abs({values}[$code] - {target})",
-        f"    let {name}_pick = $code",
+        f"let {name}_pick = {codes[order[0]]}",
+        f"let {name}_best = abs({values}[{order[0]}] - {target})",
+        f"foreach index {code_list(order[1:])}",
+        f"  if abs({values}[$index] - {target}) < {name}_best",
+        f"    let {name}_best = abs({values}[$index] - {target})",
+        f"    let {name}_pick = {name}_code[$index]",
         "  end",
         "end",
     ]
@@ -127,12 +133,12 @@ def trim_deck(header, netlist, top, harness, vdd):
         "",
         "* COMP CODE AT 100 C",
         f"alterparam guess_temp = {COMP_TEMP_C}",
-        f"foreach code {code_list(COMP_CODES)}",
-        "  alterparam comp = $code",
-        *op_lines(COMP_TEMP_C),
-        "  let {$comp_plot}.comp_code[$code] = $code",
-        "  let {$comp_plot}.comp_vref[$code] = v(vref)",
-        "end",
+        "* Unrolled, because a vector index cannot be negative.",
+        *[line for index, code in enumerate(COMP_CODES) for line in (
+            f"alterparam comp = {code}",
+            *op_lines(COMP_TEMP_C, indent=""),
+            f"let {{$comp_plot}}.comp_code[{index}] = {code}",
+            f"let {{$comp_plot}}.comp_vref[{index}] = v(vref)")],
         "setplot $comp_plot",
         *pick_lines("comp", COMP_CODES, "comp_vref", "comp_target"),
         "let {$pick_plot}.picks[1] = comp_pick",
@@ -154,6 +160,32 @@ def trim_deck(header, netlist, top, harness, vdd):
         "wrdata sweep.dat v(vref)",
         "setplot $pick_plot",
         "wrdata picks.dat picks",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def curve_deck(header, netlist, top, harness, vdd, ptat, comp):
+    """The 0 to 110 C sweep alone, at fixed codes."""
+    lines = [
+        "* hemcurve-ref curve at fixed codes",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{top}"',
+        f'.include "{harness}"',
+        f'.include "{OP_GUESS}"',
+        f".param vdd={vdd}",
+        OP_TOLERANCES,
+        "",
+        ".control",
+        f"alterparam ptat = {ptat}",
+        f"alterparam comp = {comp}",
+        f"alterparam guess_temp = {SWEEP_TEMPS_C[0]}",
+        "reset",
+        f"dc temp {SWEEP_TEMPS_C[0]} {SWEEP_TEMPS_C[-1]} {SWEEP_STEP_C}",
+        "wrdata sweep.dat v(vref)",
         ".endc",
         "",
         ".end",
@@ -239,7 +271,7 @@ def evaluate(folder):
 
     return {
         "ptat_code": ptat_code,
-        "comp_code": comp_code,
+        "comp": comp_code,
         "v25": float(sweep_vref[SWEEP_TEMPS_C.index(PTAT_TEMP_C)]),
         "tc_ppm": box_tc_ppm(SWEEP_TEMPS_C, sweep_vref),
         "sweep_vref": sweep_vref,
@@ -266,9 +298,32 @@ def trim(folder, header, netlist, top, vdd):
     return result
 
 
+def curve(folder, header, netlist, top, vdd, codes):
+    ptat, comp = codes
+    if ptat not in PTAT_CODES or comp not in COMP_CODES:
+        raise TrimError(f"codes {ptat}, {comp} lie outside 0 to 63 and -15 to 15")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ["sweep.dat", "curve.csv"]:
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / "curve.sp").write_text(curve_deck(Path(header).resolve(), Path(netlist).resolve(),
+                                                Path(top).resolve(), HARNESS, vdd, ptat, comp))
+    run_ngspice(folder, "curve.sp")
+
+    sweep_vref = read_sweep(folder / "sweep.dat", SWEEP_TEMPS_C, columns=2)
+    low, high = WORKING_RANGE_V
+    if np.any(sweep_vref < low) or np.any(sweep_vref > high):
+        raise TrimError(f"the curve has outputs outside {low} to {high} V, a dead operating point")
+    write_curve(folder / "curve.csv", SWEEP_TEMPS_C, sweep_vref)
+    return {"ptat_code": ptat, "comp": comp, "v25": float(sweep_vref[SWEEP_TEMPS_C.index(PTAT_TEMP_C)]),
+            "tc_ppm": box_tc_ppm(SWEEP_TEMPS_C, sweep_vref), "sweep_vref": sweep_vref}
+
+
 def report(result):
     print(f"ptat_code = {result['ptat_code']}")
-    print(f"comp_code = {result['comp_code']}")
+    print(f"comp_sign = {int(result['comp'] < 0)}")
+    print(f"comp_code = {abs(result['comp'])}")
     print(f"vout25_err_mv = {abs(result['v25'] - TARGET_V) * 1e3:.4f}")
     print(f"tc_ppm = {result['tc_ppm']:.3f}")
 
@@ -338,6 +393,14 @@ def check_setup(setup):
             raise TrimError(f"{key} file {setup[key]} does not exist")
 
 
+def code_pair(text):
+    try:
+        ptat, comp = (int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two whole codes PTAT,COMP") from None
+    return ptat, comp
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-step trim search of hemcurve_ref and its 0 to 110 C sweep.")
     parser.add_argument("--corner", choices=sorted(CORNER_SECTIONS),
@@ -345,15 +408,18 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply with --corner (default: the corner's own)")
     parser.add_argument("--top", type=Path, default=Path(os.environ.get("HEMCURVE_TOP") or DEFAULT_TOP),
                         help="file that defines hemcurve_ref (default: $HEMCURVE_TOP, else spice/hemcurve_ref.spice)")
+    parser.add_argument("--codes", type=code_pair, metavar="PTAT,COMP",
+                        help="skip the search and sweep at these codes (COMP signed, -15 to 15)")
+    parser.add_argument("--out", type=Path, help="run folder with --corner (default: build/trim/CORNER)")
     args = parser.parse_args(argv)
 
     try:
         if args.corner:
-            setup = corner_setup(args.corner, args.vdd, args.top)
+            setup = corner_setup(args.corner, args.vdd, args.top, args.out)
         else:
             setup = environment_setup(args.top)
         check_setup(setup)
-        result = trim(**setup)
+        result = curve(**setup, codes=args.codes) if args.codes else trim(**setup)
     except (TrimError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -85,7 +85,7 @@ CONT_SIZE, CONT_PITCH = 0.16, 0.5
 # RESISTOR ARRAY
 RESISTOR_ROWS = 3
 STRINGS = {"r1a": ("na", "vss"), "r0": ("nb", "ne"), "r1b": ("nb", "vss"), "r3": ("vref", "vss")}
-COUNTS = {"r0": 28, "r1a": 44, "r1b": 132, "r3": 38}
+COUNTS = {"r0": 27, "r1a": 43, "r1b": 129, "r3": 37}
 RESISTOR_PITCH = 2.0
 ROW_SHIFT = 1.0  # odd rows sit half a pitch over, so that the stubs of two rows never share a column
 RESISTOR_LENGTH = 20.0
@@ -114,8 +114,19 @@ SOURCE_X = 5.0
 HOLD_X = 35.0
 SWITCH_X = {3: 80.0, 2: 84.0, 1: 88.0, 0: 92.0}
 
+# KNEE SIGN
+# The adder and the inverter's PMOS sit in the dump row, the subtractor, the inverter's NMOS and the mirror hold in
+# the switch row. The inverter's two gates face each other and share one Metal1 link. The NMOS mirror takes a row
+# of its own below them: diode and output drains in the order diode, output, output, diode, with a dummy finger at
+# each end.
+ADD_X, SUB_X, INVERTER_X, HOLD_MIRROR_X, SIGN_MIRROR_X = 104.0, 110.0, 114.0, 118.0, 104.0
+SIGN_MIRROR_ROW = ["vss", "knd", "vss", "vref", "vss", "vref", "vss", "knd", "vss"]
+SIGN_TRACK_ORDER = ["vss", "vref"]
+SIGN_MIRROR_DROP = 6.0  # switch row to mirror row
+
 # Metal3 columns (x)
-KNEE_COLUMNS = {"vdd": 60.0, "kn": 65.0, "vgp": SOURCE_X + 12.34, "khold": HOLD_X + 0.84, "vref": 96.7, "vss": 99.7}
+KNEE_COLUMNS = {"vdd": 60.0, "kn": 65.0, "vgp": SOURCE_X + 12.34, "khold": HOLD_X + 0.84, "ks": 96.7, "vss": 99.7,
+                "comp_sign": ADD_X + 0.84, "vref": ADD_X + 4.0, "knd": SUB_X + 1.53, "sign_b": HOLD_MIRROR_X + 0.84}
 KNEE_COLUMNS |= {f"kc{bit}": x + 0.15 for bit, x in SWITCH_X.items()}
 KNEE_COLUMNS |= {f"comp_code{bit}": x + 0.84 for bit, x in SWITCH_X.items()}
 
@@ -133,7 +144,7 @@ PORT_LENGTH = 1.0
 TOP_TRACKS = ["nb", "na", "pt", "ne", "vref", "vss", "vdd"]
 BOTTOM_TRACKS = ["ne", "vss"]
 LEFT_PORTS = ["vdd", "na", "nb", "pt"]
-TOP_PORTS = ["vgp", "khold", "comp_code3", "comp_code2", "comp_code1", "comp_code0", "vref"]
+TOP_PORTS = ["vgp", "khold", "comp_sign", "comp_code3", "comp_code2", "comp_code1", "comp_code0", "vref"]
 
 
 # DRAWING
@@ -515,18 +526,18 @@ def row_span(segments):
     return fingers * FINGER_PITCH + (len(segments) - 1) * SEGMENT_GAP + 0.3
 
 
-def row_tracks(segments):
-    return [net for net in MIRROR_TRACK_ORDER if any(net in nets for nets in segments)]
+def row_tracks(segments, order=MIRROR_TRACK_ORDER):
+    return [net for net in order if any(net in nets for nets in segments)]
 
 
-def mirror_row(cell, risers, segments, left, y):
-    """Diode strips rise to the kn gate bar, the others drop to Metal2 tracks below the row."""
-    track_y = {net: y - 0.75 - index * TRACK_PITCH for index, net in enumerate(row_tracks(segments))}
+def mirror_row(cell, risers, segments, left, y, kind="pmos", gate_net="kn", order=MIRROR_TRACK_ORDER):
+    """Diode strips rise to the gate bar, the others drop to Metal2 tracks below the row."""
+    track_y = {net: y - 0.75 - index * TRACK_PITCH for index, net in enumerate(row_tracks(segments, order))}
     centre, head = left + row_span(segments) / 2, y + 1.38
     reach, bars, bridge = defaultdict(list), [], []
     for nets in segments:
         fingers = len(nets) - 1
-        place(cell, device(cell.layout(), "pmos", w=f"{fingers}u", l=f"{FINGER_L:g}u", ng=fingers), left, y)
+        place(cell, device(cell.layout(), kind, w=f"{fingers}u", l=f"{FINGER_L:g}u", ng=fingers), left, y)
 
         # GATES
         gates = [left + 0.34 + index * FINGER_PITCH for index in range(fingers)]
@@ -543,7 +554,7 @@ def mirror_row(cell, risers, segments, left, y):
         # DIFFUSIONS
         for index, net in enumerate(nets):
             x = left + index * FINGER_PITCH
-            if net == "kn":
+            if net == gate_net:
                 strip(cell, x, y + 0.5, head + 0.13)
                 continue
             strip(cell, x, track_y[net] - 0.145, head + 0.13 if index in (0, fingers) else y + 0.5)
@@ -557,8 +568,8 @@ def mirror_row(cell, risers, segments, left, y):
         for x in bridge:
             via_stack(cell, x, head, 1, 2)
         box(cell, METAL2, bridge[0], head - TRACK / 2, bridge[-1], head + TRACK / 2)
-    assert any(low + 0.2 < risers.x["kn"] < high - 0.2 for low, high in bars)
-    risers.tap("kn", head, low=1)
+    assert any(low + 0.2 < risers.x[gate_net] < high - 0.2 for low, high in bars)
+    risers.tap(gate_net, head, low=1)
 
     # TRACKS
     # Two via pads closer than the Metal2 space would leave a notch above and below the track, so it is filled.
@@ -625,13 +636,61 @@ def draw_knee(layout):
             risers.tap(f"comp_code{bit}", gate_head(cell, x + 0.34, x + 1.34, row, -1), low=1)
             strip(cell, x + 1.38, row, row + 1.745)
             via_stack(cell, x + 1.53, row + 1.6, 1, 2)
-    for net, row in (("vss", dump), ("vref", y)):
+    for net, row in (("vss", dump), ("ks", y)):
         box(cell, METAL2, SWITCH_X[3] + 1.38, row + 1.45, risers.x[net] + 0.15, row + 1.75)
         risers.tap(net, row + 1.6)
     place(cell, device(layout, "ptap1", w="24u", l="1u"), SWITCH_X[3] - 2.0, y - 3.0)
     risers.tap("vss", y - 2.5, low=1)
 
-    pins = risers.finish(["vdd", "kn"], ["vgp", "khold", "vref", "vss"] + [f"comp_code{bit}" for bit in range(4)])
+    # SIGN SWITCHES
+    # The PMOS adder passes ks to vref while comp_sign is low, the thick-oxide NMOS subtractor ks to knd while it
+    # is high. Each reaches the ks column on Metal2 at its own row.
+    box(cell, NWELL, SWITCH_X[0] + 3.0, dump - 0.61, INVERTER_X + 3.0, tie)
+    place(cell, device(layout, "pmos", w="1u", l="1u", ng=1), ADD_X, dump)
+    risers.strap("ks", ADD_X + 0.15, dump + 0.5)
+    risers.tap("comp_sign", gate_head(cell, ADD_X + 0.34, ADD_X + 1.34, dump, -1), low=1)
+    strip(cell, ADD_X + 1.38, dump, dump + 1.745)
+    risers.strap("vref", ADD_X + 1.53, dump + 1.6)
+
+    place(cell, device(layout, "nmosHV", w="1u", l="1u", ng=1), SUB_X, y)
+    risers.strap("ks", SUB_X + 0.15, y + 0.5)
+    risers.strap("comp_sign", SUB_X + 0.84, gate_head(cell, SUB_X + 0.34, SUB_X + 1.34, y, -1))
+    strip(cell, SUB_X + 1.38, y, y + 1.745)
+    risers.tap("knd", y + 1.6, low=1)
+
+    # SIGN INVERTER
+    # The NMOS has its gate head above it, so both its diffusions leave downward: vss to the tie, sign_b on Metal2.
+    place(cell, device(layout, "pmos", w="1u", l="1u", ng=1), INVERTER_X, dump)
+    strip(cell, INVERTER_X, dump, tie + 0.5)
+    risers.strap("comp_sign", INVERTER_X + 0.84, gate_head(cell, INVERTER_X + 0.34, INVERTER_X + 1.34, dump, -1))
+    strip(cell, INVERTER_X + 1.38, dump, dump + 1.745)
+    risers.strap("sign_b", INVERTER_X + 1.53, dump + 1.6)
+    place(cell, device(layout, "nmos", w="1u", l="1u", ng=1), INVERTER_X, y)
+    gate_head(cell, INVERTER_X + 0.34, INVERTER_X + 1.34, y + 1.0, 1)
+    box(cell, METAL1, INVERTER_X + 0.5, y + 1.3, INVERTER_X + 1.2, dump - 0.3)
+    strip(cell, INVERTER_X, y - 2.5, y + 1.0)
+    strip(cell, INVERTER_X + 1.38, y - 0.58, y + 1.0)
+    risers.strap("sign_b", INVERTER_X + 1.53, y - 0.38)
+
+    # MIRROR HOLD
+    place(cell, device(layout, "nmosHV", w="1u", l="1u", ng=1), HOLD_MIRROR_X, y)
+    risers.strap("knd", HOLD_MIRROR_X + 0.15, y + 0.5)
+    risers.tap("sign_b", gate_head(cell, HOLD_MIRROR_X + 0.34, HOLD_MIRROR_X + 1.34, y + 1.0, 1), low=1)
+    strip(cell, HOLD_MIRROR_X + 1.38, y - 2.5, y + 1.0)
+    place(cell, device(layout, "ptap1", w=f"{HOLD_MIRROR_X + 3.0 - SWITCH_X[0] - 1.0:.2f}u", l="1u"),
+          SWITCH_X[0] + 1.0, y - 3.0)
+
+    # SIGN MIRROR
+    mirror_y = y - SIGN_MIRROR_DROP
+    segments = [SIGN_MIRROR_ROW[:1] + SIGN_MIRROR_ROW + SIGN_MIRROR_ROW[-1:]]
+    mirror_row(cell, risers, segments, SIGN_MIRROR_X, mirror_y, kind="nmosHV", gate_net="knd", order=SIGN_TRACK_ORDER)
+    tie_left = risers.x["vss"] - 1.5
+    place(cell, device(layout, "ptap1", w=f"{SIGN_MIRROR_X + row_span(segments) - tie_left:.2f}u", l="1u"),
+          tie_left, mirror_y - 3.0)
+    risers.tap("vss", mirror_y - 2.5, low=1)
+
+    pins = risers.finish(["vdd", "kn"], ["vgp", "khold", "vref", "vss", "comp_sign"]
+                         + [f"comp_code{bit}" for bit in range(4)])
     return cell, to_origin(cell, pins)
 
 

@@ -5,44 +5,46 @@ module hemcurve_ref #(
 
   // RESISTORS
   parameter real RU25 = 5206.73,        // rppd unit at 25 C (ohm)
-  parameter real RTC1 = 1.534e-4,       // its first and second temperature coefficients (1/K, 1/K^2)
-  parameter real RTC2 = 3.947e-7,
-  parameter real N_R0 = 28,             // rppd units in R0, R1b and R3
-  parameter real N_R1B = 132,
-  parameter real N_R3 = 38,
+  parameter real RTC1 = 1.5342e-04,     // its first and second temperature coefficients (1/K, 1/K^2)
+  parameter real RTC2 = 3.9475e-07,
+  parameter real N_R0 = 27,             // rppd units in R0, R1b and R3
+  parameter real N_R1B = 129,
+  parameter real N_R3 = 37,
 
   // BIPOLARS
-  parameter real VG0 = 0.981391,        // VBE of Q1 against temperature (V, V, 1)
-  parameter real VBE25 = 0.608955,
-  parameter real ETA = 3.20925,
+  parameter real VG0 = 0.981208,        // VBE of Q1 against temperature (V, V, 1)
+  parameter real VBE25 = 0.609911,
+  parameter real ETA = 3.21475,
   parameter real NF = 1.018,            // the kit's npn13G2 emission coefficient and its temperature coefficient
   parameter real TNF = 1.5e-4,
   parameter real DENSITY = 24,          // current density of Q1 over Q2
-  parameter real DVBE_E0 = 2.8303e-5,   // DVBE beyond nf, tnf and the density: a line in T (V, V/K) ...
-  parameter real DVBE_E1 = 9.6406e-7,
-  parameter real DVBE_LEAK = 1.0510e-6, // ... and junction leakage, its value at 25 C (V)
+  parameter real DVBE_E0 = 2.7846e-05,  // DVBE beyond nf, tnf and the density: a line in T (V, V/K) ...
+  parameter real DVBE_E1 = 9.4093e-07,
+  parameter real DVBE_LEAK = 1.0146e-06, // ... and junction leakage, its value at 25 C (V)
   parameter real EA_LEAK = 0.65,        // activation energy of the leakage (eV)
 
   // CURRENT STEERING
-  parameter real K_BASE = -3.9137e-3,   // unit current beyond IP + IC, over IP: balance base current and bank
-  parameter real K_OUT = 2.004961,      // bank units into vref
-  parameter real K_PT = 0.750838,       // tap current at pt over IP
-  parameter real IPT_LEAK = 6.812e-12,  // leakage at pt at 25 C (A)
+  parameter real K_BASE = -0.00383606,  // unit current beyond IP + IC, over IP: balance base current and bank
+  parameter real K_OUT = 2.00494,       // bank units into vref
+  parameter real K_PT = 0.750841,       // tap current at pt over IP
+  parameter real IPT_LEAK = 6.8386e-12, // leakage at pt at 25 C (A)
   parameter real K_LSB = 1.0 / 112,     // one DAC finger over the pt diode
-  parameter real K_QK = 1.354379,       // knee sink over IP
-  parameter real K_SRC = 0.605816,      // knee source over the unit current
-  parameter real KNEE_SOFT = 4.6416e-8, // width of the knee's turn-on (A)
+  parameter real K_QK = 1.3345,         // knee sink over IP
+  parameter real K_SRC = 0.597509,      // knee source over the unit current
+  parameter real KNEE_SOFT = 4.6416e-08, // width of the knee's turn-on (A)
   parameter real K_KLSB = 1.0 / 160,    // one knee output finger over the knee diode
+  parameter real K_NEG = 1.0478,        // knee current taken out of vref over the one added, same code
 
   // SUPPLY AND START-UP
-  parameter real DVREF_DVDD = -3.601e-4,  // V/V at DC
+  parameter real DVREF_DVDD = -3.7482e-04, // V/V at DC
   parameter real VDD_NOM = 1.2,         // supply of the block runs (V)
   parameter real VDD_START = 0.833,     // output held at 0 V below this supply (V)
-  parameter real TAU_START = 4.386e-6   // first-order settling once above it (s)
+  parameter real TAU_START = 4.386e-6     // first-order settling once above it (s)
 ) (
   input  real        vdd,
   input  real        temp_c,
   input  logic [5:0] ptat_code,
+  input  logic       comp_sign,
   input  logic [3:0] comp_code,
   output real        vref,
   output logic       flag
@@ -60,7 +62,7 @@ module hemcurve_ref #(
 
   // INPUT CHECKS
   // The ranges are written negated so that a NaN input fails them too.
-  assign flag = $isunknown(ptat_code) || $isunknown(comp_code) ||
+  assign flag = $isunknown(ptat_code) || $isunknown(comp_code) || $isunknown(comp_sign) ||
                 !(temp_c >= 0.0 && temp_c <= 110.0) || !(vdd >= 0.0 && vdd <= 1.32);
 
   // CORE CURRENTS
@@ -87,7 +89,7 @@ module hemcurve_ref #(
   assign IDAC = ptat_code * K_LSB * IPT;
   assign KNEE_X = K_QK * IP - K_SRC * I;
   assign IKNEE = KNEE_X > 30 * KNEE_SOFT ? KNEE_X : KNEE_SOFT * $ln(1 + $exp(KNEE_X / KNEE_SOFT));
-  assign IKOUT = comp_code * K_KLSB * IKNEE;
+  assign IKOUT = (comp_sign ? -K_NEG : 1.0) * comp_code * K_KLSB * IKNEE;
   assign VDC = N_R3 * RU * (IOUT + IDAC + IKOUT) + DVREF_DVDD * (vdd - VDD_NOM);
 
   // START-UP

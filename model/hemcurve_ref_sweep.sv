@@ -8,6 +8,7 @@ module hemcurve_ref_sweep;
   real        vdd = 0.0;
   real        temp_c = 0.0;
   logic [5:0] ptat_code;
+  logic       comp_sign;
   logic [3:0] comp_code;
   real        vref;
   logic       flag;
@@ -17,7 +18,7 @@ module hemcurve_ref_sweep;
     .VG0(VG0), .VBE25(VBE25), .ETA(ETA), .NF(NF), .TNF(TNF), .DENSITY(DENSITY),
     .DVBE_E0(DVBE_E0), .DVBE_E1(DVBE_E1), .DVBE_LEAK(DVBE_LEAK), .EA_LEAK(EA_LEAK),
     .K_BASE(K_BASE), .K_OUT(K_OUT), .K_PT(K_PT), .IPT_LEAK(IPT_LEAK), .K_LSB(K_LSB),
-    .K_QK(K_QK), .K_SRC(K_SRC), .KNEE_SOFT(KNEE_SOFT), .K_KLSB(K_KLSB),
+    .K_QK(K_QK), .K_SRC(K_SRC), .KNEE_SOFT(KNEE_SOFT), .K_KLSB(K_KLSB), .K_NEG(K_NEG),
     .DVREF_DVDD(DVREF_DVDD), .VDD_NOM(VDD_NOM), .VDD_START(VDD_START), .TAU_START(TAU_START)
   ) dut (.*);
 
@@ -28,11 +29,11 @@ module hemcurve_ref_sweep;
     return text;
   endfunction
 
-  function automatic int code_plusarg(input string name, input int largest);
+  function automatic int code_plusarg(input string name, input int smallest, input int largest);
     string text = plusarg(name);
     int code;
-    if ($sscanf(text, "%d", code) != 1 || $sformatf("%0d", code) != text || code < 0 || code > largest)
-      $fatal(1, "+%s=%s is not a code from 0 to %0d", name, text, largest);
+    if ($sscanf(text, "%d", code) != 1 || $sformatf("%0d", code) != text || code < smallest || code > largest)
+      $fatal(1, "+%s=%s is not a code from %0d to %0d", name, text, smallest, largest);
     return code;
   endfunction
 
@@ -50,13 +51,15 @@ module hemcurve_ref_sweep;
   always @(flag) if (sweeping) $fatal(1, "flag set at %.9g C", temp_c);
 
   // SWEEP
-  int    fd;
+  int    fd, signed_comp;
   string out;
   real   settled;
 
   initial begin
-    ptat_code = code_plusarg("ptat", 63);
-    comp_code = code_plusarg("comp", 15);
+    ptat_code = code_plusarg("ptat", 0, 63);
+    signed_comp = code_plusarg("comp", -15, 15);  // the signed knee code
+    comp_sign = signed_comp < 0;
+    comp_code = signed_comp < 0 ? -signed_comp : signed_comp;
     out = plusarg("out");
 
     // A supply below VDD_START holds the output at 0 V, which would pass as a flat curve.

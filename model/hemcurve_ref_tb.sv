@@ -9,6 +9,7 @@ module hemcurve_ref_tb;
   real        vdd = 0.0;
   real        temp_c = 25.0;
   logic [5:0] ptat_code = 6'd32;
+  logic       comp_sign = 1'b0;
   logic [3:0] comp_code = 4'd8;
   real        vref;
   logic       flag;
@@ -16,7 +17,7 @@ module hemcurve_ref_tb;
   hemcurve_ref dut (.*);
 
   int  failures = 0;
-  real crossed, settled_at, settling, target, previous, knee_off, knee_on;
+  real crossed, settled_at, settling, target, previous, knee_off, knee_on, knee_taken;
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -90,6 +91,14 @@ module hemcurve_ref_tb;
     comp_code = 4'd15;
     #10 knee_on = vref;
     check(knee_on - knee_off > 1e-3, "the knee adds less than 1 mV at 110 C");
+    comp_sign = 1'b1;
+    #10 knee_taken = vref;
+    check(knee_taken < knee_off - 1e-3, "comp_sign high does not take the knee current out of vref at 110 C");
+    check(knee_off - knee_taken > 0.9 * (knee_on - knee_off) && knee_off - knee_taken < 1.1 * (knee_on - knee_off),
+          "the knee taken out differs from the knee added by more than 10%");
+    comp_code = 4'd0;
+    #10 check(vref == knee_off, "comp_sign high at comp_code 0 moves the output");
+    comp_sign = 1'b0;
     temp_c = 25.0;
     comp_code = 4'd8;
 
@@ -104,6 +113,11 @@ module hemcurve_ref_tb;
     check_flagged("a Z on comp_code[1]");
     comp_code = 4'd8;
     check_cleared("a Z on comp_code[1]");
+
+    comp_sign = 1'bx;
+    check_flagged("an X on comp_sign");
+    comp_sign = 1'b0;
+    check_cleared("an X on comp_sign");
 
     temp_c = 120.0;
     check_flagged("temp_c at 120 C");
@@ -131,8 +145,8 @@ module hemcurve_ref_tb;
     check_cleared("vdd NaN");
 
     if (failures > 0) $fatal(1, "%0d checks failed", failures);
-    $display("hemcurve_ref_tb PASS (1%% settling in %.3f TAU_START, knee at 110 C %.3f mV)",
-             settling, (knee_on - knee_off) * 1e3);
+    $display("hemcurve_ref_tb PASS (1%% settling in %.3f TAU_START, knee at 110 C %+.3f and %+.3f mV)",
+             settling, (knee_on - knee_off) * 1e3, (knee_taken - knee_off) * 1e3);
     $finish;
   end
 endmodule

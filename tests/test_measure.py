@@ -93,6 +93,14 @@ def test_nearest_code_tie_goes_low_in_both_orders():
     assert nearest_code([6, 5], [0.25, 0.75], 0.5) == 5
 
 
+def test_nearest_code_tie_goes_to_the_smaller_magnitude_then_low():
+    assert nearest_code([-2, 1], [0.5, 0.7], 0.6) == 1
+    assert nearest_code([1, -2], [0.7, 0.5], 0.6) == 1
+    assert nearest_code([2, -2], [0.7, 0.5], 0.6) == -2
+    assert nearest_code([-2, 2], [0.5, 0.7], 0.6) == -2
+    assert nearest_code([-3, 3], [0.5, 0.62], 0.6) == 3
+
+
 def test_nearest_code_rejects_bad_input():
     with pytest.raises(MeasureError):
         nearest_code([1, 2], [0.6], 0.6)

@@ -19,7 +19,8 @@ KNOWN = {
     "RU25": 5200.0, "RTC1": 1.5e-4, "RTC2": 4e-7, "VG0": 0.98, "VBE25": 0.609, "ETA": 3.2,
     "DVBE_E0": 3e-5, "DVBE_E1": 1e-6, "DVBE_LEAK": 1e-6, "EA_LEAK": 0.9,
     "K_BASE": 0.004, "K_OUT": 2.005, "K_PT": 0.751, "IPT_LEAK": 7e-12,
-    "K_QK": 1.35, "K_SRC": 0.6, "KNEE_SOFT": float(model.KNEE_SOFT_GRID_A[80]), "DVREF_DVDD": -3.6e-4,
+    "K_QK": 1.35, "K_SRC": 0.6, "KNEE_SOFT": float(model.KNEE_SOFT_GRID_A[80]), "K_NEG": 1.03,
+    "DVREF_DVDD": -3.6e-4,
 }
 
 
@@ -39,6 +40,7 @@ def synthetic_runs(p=KNOWN):
                  "i(vunit)": -model.UNIT_V / ru},
         "dac": {"v(xref.nb)": vbe, "i(vhold)": held + dac},
         "knee": {"v(xref.nb)": vbe, "i(vhold)": held + knee},
+        "taken": {"v(xref.nb)": vbe, "i(vhold)": held - p["K_NEG"] * knee},
     }
     low = 1e-7
     supply = np.array([low, low + p["DVREF_DVDD"] * 0.24 / (model.N_R3 * p["RU25"])])
@@ -65,9 +67,11 @@ def test_fit_recovers_every_parameter():
 
 
 def test_fit_tells_a_factor_of_two_and_a_sign():
-    doubled = dict(KNOWN, K_PT=2 * KNOWN["K_PT"], K_SRC=-KNOWN["K_SRC"], DVREF_DVDD=-KNOWN["DVREF_DVDD"])
+    doubled = dict(KNOWN, K_PT=2 * KNOWN["K_PT"], K_SRC=-KNOWN["K_SRC"], DVREF_DVDD=-KNOWN["DVREF_DVDD"],
+                   K_NEG=-2 * KNOWN["K_NEG"])
     params, _, _ = model.fit(*synthetic_runs(doubled), 1.2)
     assert params["K_PT"] == pytest.approx(2 * KNOWN["K_PT"], rel=1e-5)
+    assert params["K_NEG"] == pytest.approx(-2 * KNOWN["K_NEG"], rel=1e-5)
     assert params["K_SRC"] == pytest.approx(-KNOWN["K_SRC"], rel=1e-4)
     assert params["DVREF_DVDD"] == pytest.approx(-KNOWN["DVREF_DVDD"], rel=1e-9)
 
@@ -207,13 +211,13 @@ def test_parameter_file_holds_every_parameter_once():
         assert text.count(f"localparam real {name} = ") == 1, name
 
 
-def test_block_deck_holds_the_output_and_three_runs():
+def test_block_deck_holds_the_output_and_four_runs():
     text = model.block_deck(Path("/h.spice"), Path("/n.spice"), Path("/t.spice"), 1.2)
     assert "\nVhold vref 0 0.6\n" in text
     for name, ptat, comp in model.HELD_RUNS:
         assert f"alterparam ptat = {ptat}\nalterparam comp = {comp}\n" in text
         assert f"wrdata held_{name}.dat" in text
-    assert text.count("dc temp 0 110 5") == 3
+    assert text.count("dc temp 0 110 5") == 4
     assert "alterparam vdd = 1.08" in text and "alterparam vdd = 1.32" in text
 
 
@@ -236,7 +240,8 @@ def reference_vref(p, temp_c, ptat, comp, vdd):
     unit = ip * (1 + p["K_BASE"]) + vbe / (p["N_R1B"] * ru)
     ipt = p["K_PT"] * ip + p["IPT_LEAK"] * model.leakage(kelvin, p["EA_LEAK"])
     knee = model.softplus(p["K_QK"] * ip - p["K_SRC"] * unit, p["KNEE_SOFT"])
-    total = p["K_OUT"] * unit + ptat * p["K_LSB"] * ipt + comp * p["K_KLSB"] * knee
+    weight = -p["K_NEG"] if comp < 0 else 1.0
+    total = p["K_OUT"] * unit + ptat * p["K_LSB"] * ipt + weight * abs(comp) * p["K_KLSB"] * knee
     return p["N_R3"] * ru * total + p["DVREF_DVDD"] * (vdd - p["VDD_NOM"])
 
 
@@ -244,7 +249,7 @@ def test_icarus_model_follows_its_equations(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
     params, _, _ = model.fit(*synthetic_runs(), 1.2)
     (tmp_path / "hemcurve_ref_params.svh").write_text(model.params_text(params))
-    for ptat, comp, vdd in [(31, 4, 1.2), (0, 15, 1.08), (63, 0, 1.32)]:
+    for ptat, comp, vdd in [(31, 4, 1.2), (0, 15, 1.08), (63, 0, 1.32), (20, -9, 1.2)]:
         curve = model.model_curve(tmp_path, ptat, comp, vdd)
         expected = [reference_vref(params, temp, ptat, comp, vdd) for temp in model.TEMPS_C]
         assert np.max(np.abs(curve - expected)) < 2e-9, (ptat, comp, vdd)

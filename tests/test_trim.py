@@ -82,11 +82,11 @@ def test_stub_known_answer(tmp_path):
     done, work = run_trim(tmp_path, CASES / "stub_rising.spice")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"ptat_code", "comp_code", "vout25_err_mv", "tc_ppm"}
+    assert set(found) == {"ptat_code", "comp_sign", "comp_code", "vout25_err_mv", "tc_ppm"}
 
     # 37 gives -0.3 mV and 38 +0.7 mV at 25 C; at 100 C the bow is -11.25 mV, so 11 LSB of 1 mV
     assert found["ptat_code"] == 37
-    assert found["comp_code"] == 11
+    assert (found["comp_sign"], found["comp_code"]) == (0, 11)
     assert found["vout25_err_mv"] == pytest.approx(0.3, abs=1e-4)
 
     curve = stub_vref(37, 11, TEMPS)
@@ -111,7 +111,7 @@ def test_stub_nearest_codes_above(tmp_path):
     done, work = run_trim(tmp_path, top, vdd="1.08")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert (found["ptat_code"], found["comp_code"]) == (38, 13)
+    assert (found["ptat_code"], found["comp_sign"], found["comp_code"]) == (38, 0, 13)
     assert found["vout25_err_mv"] == pytest.approx(0.3, abs=1e-4)
 
     curve = stub_vref(38, 13, TEMPS, offset=37.7, bow=2.3e-6)
@@ -119,19 +119,53 @@ def test_stub_nearest_codes_above(tmp_path):
     assert np.max(np.abs(read_curve(work)[:, 1] - curve)) < 1e-8
 
 
+def test_stub_negative_knee(tmp_path):
+    # The bow turned over: at 100 C the stub reads 12.94 mV above its 25 C value (ptat 38 at 1.08 V and
+    # offset 37.7, so 25 C is +0.3 mV), which takes 13 codes of the knee with comp_sign high.
+    top = stub_variant(tmp_path, offset=37.7, bow="-2.3u")
+    done, work = run_trim(tmp_path, top, vdd="1.08")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert (found["ptat_code"], found["comp_sign"], found["comp_code"]) == (38, 1, 13)
+
+    curve = stub_vref(38, -13, TEMPS, offset=37.7, bow=-2.3e-6)
+    assert found["tc_ppm"] == pytest.approx((curve.max() - curve.min()) / (curve.mean() * 110) * 1e6, abs=0.002)
+    assert np.max(np.abs(read_curve(work)[:, 1] - curve)) < 1e-8
+
+
+def test_curve_at_fixed_codes(tmp_path):
+    done, work = run_trim(tmp_path, CASES / "stub_rising.spice", extra=["--codes", "36,-4"])
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert (found["ptat_code"], found["comp_sign"], found["comp_code"]) == (36, 1, 4)
+    curve = stub_vref(36, -4, TEMPS)
+    assert found["vout25_err_mv"] == pytest.approx(1.3, abs=1e-4)
+    assert found["tc_ppm"] == pytest.approx((curve.max() - curve.min()) / (curve.mean() * 110) * 1e6, abs=0.002)
+    assert np.max(np.abs(read_curve(work)[:, 1] - curve)) < 1e-8
+    assert not (work / "ptat.dat").exists()
+
+
+@pytest.mark.parametrize("codes", ["36", "36,x", "64,0", "36,16", "36,-16"])
+def test_curve_refuses_codes_out_of_range_or_garbled(tmp_path, codes):
+    done, work = run_trim(tmp_path, CASES / "stub_rising.spice", extra=["--codes", codes])
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert not (work / "curve.csv").exists()
+
+
 def test_flat_codes_tie_low_and_temperature_reaches_every_op(tmp_path):
-    # Every code gives the same output, so both picks are ties and must go to code 0. The output
+    # Every code gives the same output, so both picks are ties and must go to code 0, the smallest magnitude. The output
     # is the temperature itself, which shows each op ran where the search asked.
     top = tmp_path / "flat.spice"
     ports = " ".join(["vdd vss vref"] + [f"ptat_code{bit}" for bit in range(5, -1, -1)]
-                     + [f"comp_code{bit}" for bit in range(3, -1, -1)])
+                     + ["comp_sign"] + [f"comp_code{bit}" for bit in range(3, -1, -1)])
     guessed = ("Rvgp vgp vss 1meg\nRna na vss 1meg\nRnb nb vss 1meg\nRibias ibias vss 1meg\nRkhold khold vss 1meg\n"
                "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\nXdac vss guessed_dac\n")  # nodes that the op guess names
     top.write_text(f".subckt hemcurve_ref {ports}\nBout vref vss V = 0.5 + temper*1m\n{guessed}.ends\n")
     done, work = run_trim(tmp_path, top)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert (found["ptat_code"], found["comp_code"]) == (0, 0)
+    assert (found["ptat_code"], found["comp_sign"], found["comp_code"]) == (0, 0, 0)
     assert found["vout25_err_mv"] == pytest.approx(75.0, abs=1e-4)
     assert found["tc_ppm"] == pytest.approx(0.110 / (0.555 * 110) * 1e6, rel=1e-6)
     assert np.max(np.abs(read_curve(work)[:, 1] - (0.5 + TEMPS * 1e-3))) < 1e-9
@@ -221,7 +255,7 @@ def write_data(folder, ptat_vref, comp_vref, sweep_vref, picks, ptat_codes=None)
 
 def good_data():
     ptat = stub_vref(np.arange(64), 8, 25)
-    comp = stub_vref(37, np.arange(16), 100)
+    comp = stub_vref(37, np.array(trim.COMP_CODES), 100)
     sweep = stub_vref(37, 11, TEMPS)
     return ptat, comp, sweep
 
@@ -230,11 +264,11 @@ def test_evaluate_known_answer(tmp_path):
     ptat, comp, sweep = good_data()
     write_data(tmp_path, ptat, comp, sweep, [37, 11])
     result = trim.evaluate(tmp_path)
-    assert (result["ptat_code"], result["comp_code"]) == (37, 11)
+    assert (result["ptat_code"], result["comp"]) == (37, 11)
     assert result["v25"] == pytest.approx(0.5997, abs=1e-9)
 
 
-@pytest.mark.parametrize("picks", [[38, 11], [37, 12], [36, 11], [37, 10]])
+@pytest.mark.parametrize("picks", [[38, 11], [37, 12], [36, 11], [37, 10], [37, -11]])
 def test_evaluate_rejects_a_pick_that_disagrees(tmp_path, picks):
     write_data(tmp_path, *good_data(), picks)
     with pytest.raises(trim.TrimError, match="picked"):
@@ -321,5 +355,6 @@ def test_an_op_outside_the_range_is_tried_once_more_from_a_warmer_guess():
 
 def test_the_search_retries_every_op():
     deck = trim.trim_deck(Path("/h"), Path("/n"), Path("/t"), Path("/harness"), 1.2)
-    assert deck.count("retried an op at 25 C") == 1 and deck.count("retried an op at 100 C") == 1
-    assert deck.count("\n  op\n") == 2
+    codes = len(trim.COMP_CODES)
+    assert deck.count("retried an op at 25 C") == 1 and deck.count("retried an op at 100 C") == codes
+    assert deck.count("\n  op\n") == 1 + codes and deck.count("\nop\n") == codes

@@ -11,6 +11,9 @@ Rkc3 kc3 vss 1meg
 Rkc2 kc2 vss 1meg
 Rkc1 kc1 vss 1meg
 Rkc0 kc0 vss 1meg
+Rsign_b sign_b vss 1meg
+Rks ks vss 1meg
+Rknd knd vss 1meg
 .ends
 .subckt guessed_amp vss
 Rfolda folda vss 1meg
