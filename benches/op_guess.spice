@@ -16,14 +16,17 @@
 .nodeset v(xref.xamp.loada)={0.17+0.3e-3*(guess_temp-25)} v(xref.xamp.loadb)={0.17+0.3e-3*(guess_temp-25)}
 
 * CODE-DEPENDENT NODES
+* The DAC's cell nodes sit a thick-oxide threshold above the steering gates, and that threshold rises with vdd
+* through the body effect. With a fixed guess the op at ss and 1.32 V went to gmin stepping.
 .nodeset v(xref.xdac.inverted5)={vdd*(1-floor(ptat/32)+2*floor(ptat/64))} v(xref.xdac.buffered5)={vdd*(floor(ptat/32)-2*floor(ptat/64))}
 .nodeset v(xref.xdac.inverted4)={vdd*(1-floor(ptat/16)+2*floor(ptat/32))} v(xref.xdac.buffered4)={vdd*(floor(ptat/16)-2*floor(ptat/32))}
 .nodeset v(xref.xdac.inverted3)={vdd*(1-floor(ptat/8)+2*floor(ptat/16))} v(xref.xdac.buffered3)={vdd*(floor(ptat/8)-2*floor(ptat/16))}
 .nodeset v(xref.xdac.inverted2)={vdd*(1-floor(ptat/4)+2*floor(ptat/8))} v(xref.xdac.buffered2)={vdd*(floor(ptat/4)-2*floor(ptat/8))}
 .nodeset v(xref.xdac.inverted1)={vdd*(1-floor(ptat/2)+2*floor(ptat/4))} v(xref.xdac.buffered1)={vdd*(floor(ptat/2)-2*floor(ptat/4))}
 .nodeset v(xref.xdac.inverted0)={vdd*(1-floor(ptat/1)+2*floor(ptat/2))} v(xref.xdac.buffered0)={vdd*(floor(ptat/1)-2*floor(ptat/2))}
-.nodeset v(xref.xdac.cell5)=0.69 v(xref.xdac.cell4)=0.69 v(xref.xdac.cell3)=0.69 v(xref.xdac.cell2)=0.69
-.nodeset v(xref.xdac.cell1)=0.69 v(xref.xdac.cell0)=0.69
+.nodeset v(xref.xdac.cell5)={0.69+0.3*(vdd-1.2)} v(xref.xdac.cell4)={0.69+0.3*(vdd-1.2)} v(xref.xdac.cell3)={0.69+0.3*(vdd-1.2)}
+.nodeset v(xref.xdac.cell2)={0.69+0.3*(vdd-1.2)}
+.nodeset v(xref.xdac.cell1)={0.69+0.3*(vdd-1.2)} v(xref.xdac.cell0)={0.69+0.3*(vdd-1.2)}
 .nodeset v(xref.xcore.kc3)={0.25+0.35*(floor(abs(comp)/8)-2*floor(abs(comp)/16))} v(xref.xcore.kc2)={0.25+0.35*(floor(abs(comp)/4)-2*floor(abs(comp)/8))}
 .nodeset v(xref.xcore.kc1)={0.25+0.35*(floor(abs(comp)/2)-2*floor(abs(comp)/4))} v(xref.xcore.kc0)={0.25+0.35*(floor(abs(comp)/1)-2*floor(abs(comp)/2))}
 .nodeset v(xref.xcore.ks)={0.6-0.3*max(0, -sgn(comp))} v(xref.xcore.knd)={0.3*max(0, -sgn(comp))}

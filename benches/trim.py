@@ -373,6 +373,22 @@ def environment_setup(top):
     }
 
 
+def environment_codes():
+    """Fixed codes from signoff's --at ptat=P --at comp=C, which turn the search into one curve."""
+    given = {name: os.environ.get(f"SIGNOFF_{name.upper()}", "").strip() for name in ("ptat", "comp")}
+    if not any(given.values()):
+        return None
+    if not all(given.values()):
+        raise TrimError("give both ptat and comp, or neither")
+    codes = []
+    for name, text in given.items():
+        value = spice_number(text)  # signoff writes a parameter as a float, 28.0
+        if value != round(value):
+            raise TrimError(f"{name}={text} is not a whole code")
+        codes.append(int(round(value)))
+    return tuple(codes)
+
+
 def corner_setup(corner, vdd, top, folder=None):
     folder = design_folder(folder or ROOT / "build" / "trim" / corner, corner)
     return {
@@ -419,7 +435,8 @@ def main(argv=None):
         else:
             setup = environment_setup(args.top)
         check_setup(setup)
-        result = curve(**setup, codes=args.codes) if args.codes else trim(**setup)
+        codes = args.codes or (None if args.corner else environment_codes())
+        result = curve(**setup, codes=codes) if codes else trim(**setup)
     except (TrimError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

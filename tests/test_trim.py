@@ -40,7 +40,7 @@ def stub_variant(folder, offset, bow):
     return path
 
 
-def run_trim(folder, top, vdd="1.2", header=CASES / "stand_in_models.spice", netlist=None, extra=()):
+def run_trim(folder, top, vdd="1.2", header=CASES / "stand_in_models.spice", netlist=None, extra=(), parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
     home = folder / "home"
     home.mkdir(exist_ok=True)
@@ -60,6 +60,7 @@ def run_trim(folder, top, vdd="1.2", header=CASES / "stand_in_models.spice", net
         "SIGNOFF_TEMP": "25",
         "SIGNOFF_SEED": "",
         "HEMCURVE_TOP": str(top),
+        **(parameters or {}),
     }
     work.mkdir(exist_ok=True)
     done = subprocess.run([sys.executable, str(TRIM), *extra], cwd=ROOT, env=env, capture_output=True, text=True)
@@ -143,6 +144,24 @@ def test_curve_at_fixed_codes(tmp_path):
     assert found["tc_ppm"] == pytest.approx((curve.max() - curve.min()) / (curve.mean() * 110) * 1e6, abs=0.002)
     assert np.max(np.abs(read_curve(work)[:, 1] - curve)) < 1e-8
     assert not (work / "ptat.dat").exists()
+
+
+def test_curve_at_codes_from_signoff_parameters(tmp_path):
+    parameters = {"SIGNOFF_PTAT": "36.0", "SIGNOFF_COMP": "-4.0"}
+    done, work = run_trim(tmp_path, CASES / "stub_rising.spice", parameters=parameters)
+    assert done.returncode == 0, done.stderr
+    assert (figures(done.stdout)["comp_sign"], figures(done.stdout)["comp_code"]) == (1, 4)
+    assert np.max(np.abs(read_curve(work)[:, 1] - stub_vref(36, -4, TEMPS))) < 1e-8
+
+
+@pytest.mark.parametrize("parameters, says", [({"SIGNOFF_PTAT": "36"}, "neither"),
+                                              ({"SIGNOFF_PTAT": "36.5", "SIGNOFF_COMP": "2"}, "whole"),
+                                              ({"SIGNOFF_PTAT": "36", "SIGNOFF_COMP": "x"}, "number"),
+                                              ({"SIGNOFF_PTAT": "36", "SIGNOFF_COMP": "17"}, "outside")])
+def test_garbled_codes_from_signoff_parameters_fail(tmp_path, parameters, says):
+    done, work = run_trim(tmp_path, CASES / "stub_rising.spice", parameters=parameters)
+    assert done.returncode != 0 and says in done.stderr
+    assert not (work / "curve.csv").exists()
 
 
 @pytest.mark.parametrize("codes", ["36", "36,x", "64,0", "36,16", "36,-16"])
