@@ -120,6 +120,23 @@ def settle_us(time, vout, t0, v_op, band=SETTLE_BAND):
     return max(0.0, (last_outside - t0) * 1e6)
 
 
+def peak_v(time, vout, t0):
+    time = finite_vector(time, "time")
+    vout = finite_vector(vout, "vout")
+    if time.size != vout.size or time.size < 2:
+        raise MeasureError("time and vout need the same length and at least two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not time[0] <= t0 <= time[-1]:
+        raise MeasureError(f"t0 = {t0:.4g} s lies outside the transient ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    # The value at t0 is interpolated between the samples on either side, so a sample just before t0 counts
+    # only through the part of its line that lies after t0.
+    at_t0 = float(np.interp(t0, time, vout))
+    later = vout[time > t0]
+    return max(at_t0, float(later.max())) if later.size else at_t0
+
+
 # STABILITY
 
 def unity_crossing(freq, loop_gain):
@@ -307,7 +324,10 @@ def command_settle():
     time, vout, supply = startup[:, 0], startup[:, 1], startup[:, 3]
     check_supply(time, supply, t0)
 
-    print(f"settle_us = {settle_us(time, vout, t0, v_op):.4f}")
+    settle = settle_us(time, vout, t0, v_op)
+    peak = peak_v(time, vout, t0)
+    print(f"settle_us = {settle:.4f}")
+    print(f"peak_v = {peak:.5f}")
 
 
 def command_pm():

@@ -18,6 +18,7 @@ from measure import (  # noqa: E402
     MeasureError,
     box_tc_ppm,
     nearest_code,
+    peak_v,
     settle_us,
     spice_number,
     unity_crossing,
@@ -174,7 +175,7 @@ def test_settle_command(tmp_path):
     write_run(tmp_path, TIME, startup_wave(TIME, 0.6, [(30e-6, 1.015)]), supply(TIME), 0.6)
     done = run_measure("settle", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"settle_us": pytest.approx(29.1, abs=1e-3)}
+    assert figures(done.stdout) == {"settle_us": pytest.approx(29.1, abs=1e-3), "peak_v": pytest.approx(0.609, abs=1e-5)}
 
 
 def test_settle_command_reads_the_work_folder_from_cwd(tmp_path):
@@ -192,6 +193,18 @@ def test_settle_command_slow_ramp(tmp_path):
     assert done.returncode == 0, done.stderr
     # t0 = 1 ms * 1.08 / 1.32, the last outside sample is at 2.99 ms
     assert figures(done.stdout)["settle_us"] == pytest.approx((2.99e-3 - 1e-3 * 1.08 / 1.32) * 1e6, abs=1e-3)
+    assert figures(done.stdout)["peak_v"] == pytest.approx(0.61, abs=1e-5)
+
+
+def test_startup_command_peak_ignores_the_ramp_before_t0(tmp_path):
+    time = np.round(np.linspace(0, 5e-3, 501), 12)
+    vout = np.where(time < 3e-3, 0.3, 0.61)
+    vout[np.argmin(abs(time - 0.5e-3))] = 1.0                # before t0 = 0.818 ms
+    vout[np.argmin(abs(time - 4e-3))] = 0.615                # after it, inside the settling band
+    write_run(tmp_path, time, vout, supply(time, ramp=1e-3, vdd=1.32), 0.61)
+    done = run_measure("settle", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1m", SIGNOFF_VDD="1.32")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["peak_v"] == pytest.approx(0.615, abs=1e-5)
 
 
 @pytest.mark.parametrize("vout", [
@@ -243,6 +256,47 @@ def test_settle_command_bad_files_fail(tmp_path, spoil):
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.startswith("measure settle:")
+
+
+# PEAK AFTER THE SUPPLY PASSES 1.08 V
+
+def test_peak_known_answer():
+    # A ramp to 0.64 V at 12 us and back to 0.60 V at 20 us
+    vout = np.interp(TIME, [0, 2e-6, 12e-6, 20e-6, 100e-6], [0.0, 0.1, 0.64, 0.60, 0.60])
+    assert peak_v(TIME, vout, T0) == pytest.approx(0.64, abs=1e-9)
+    assert peak_v(TIME, startup_wave(TIME, 0.6, [(30e-6, 1.015)]), T0) == pytest.approx(0.609, abs=1e-9)
+
+
+def test_peak_picks_the_higher_bump_in_both_orders():
+    lower_first = startup_wave(TIME, 0.6, [(30e-6, 1.03), (40e-6, 1.05)])
+    higher_first = startup_wave(TIME, 0.6, [(30e-6, 1.05), (40e-6, 1.03)])
+    assert peak_v(TIME, lower_first, T0) == pytest.approx(0.63, abs=1e-9)
+    assert peak_v(TIME, higher_first, T0) == pytest.approx(0.63, abs=1e-9)
+
+
+EDGE_TIME = np.array([0.0, 0.5e-6, 0.8e-6, T0, 1.0e-6, 2e-6, 10e-6])
+
+
+@pytest.mark.parametrize("time, vout, peak", [
+    (EDGE_TIME, [0.0, 0.2, 1.1, 0.2, 0.4, 0.6, 0.6], 0.6),      # spike a sample before t0: left out
+    (EDGE_TIME, [0.0, 0.2, 0.4, 1.1, 0.4, 0.6, 0.6], 1.1),      # spike exactly at t0: counted
+    (np.delete(EDGE_TIME, 3), [0.0, 0.2, 1.1, 0.1, 0.55, 0.5], 0.6),   # no sample at t0: 1.1 - (1.1 - 0.1) / 2
+])
+def test_peak_edge_at_t0(time, vout, peak):
+    assert peak_v(time, np.array(vout), T0) == pytest.approx(peak, abs=1e-9)
+
+
+@pytest.mark.parametrize("time, vout, t0", [
+    (TIME, np.where(TIME < 50e-6, 0.6, np.nan), T0),          # a value that is not finite
+    (TIME, np.full(TIME.size - 1, 0.6), T0),                   # lengths differ
+    (TIME, np.full(TIME.size, 0.6), 200e-6),                   # t0 after the transient
+    (TIME, np.full(TIME.size, 0.6), -1e-6),                    # t0 before it
+    (TIME[::-1], np.full(TIME.size, 0.6), T0),                 # time runs backwards
+    (TIME[:1], np.full(1, 0.6), 0.0),                          # a single point
+])
+def test_peak_fails(time, vout, t0):
+    with pytest.raises(MeasureError):
+        peak_v(time, vout, t0)
 
 
 # PHASE MARGIN
