@@ -11,10 +11,18 @@ XMln2 ln ln vss vss sg13_lv_nmos w=1u l=100u ng=1
 XMsense khold pt vdd vdd sg13_lv_pmos w=32u l=20u ng=32 $ 32 DAC units, about 110 nA once Qt conducts
 XMpull khold ln vss vss sg13_lv_nmos w=1u l=100u ng=1 $ copies the leak current
 
+* KICK CLAMP
+* While the kick is on, the pull current runs through these diodes, so khold sits about 1 V below the supply and
+* not at vss. The kick then fades as vgp comes within a bank threshold of the supply, and the bank reaches its
+* working current from below. At 1.08 V and 0 C the diodes need more than the supply and khold falls to vss.
+XMclamp1 clamp1 clamp1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMclamp2 clamp2 clamp2 clamp1 vdd sg13_lv_pmos w=1u l=1u ng=1
+XMclamp3 clamp2 clamp2 khold vss sg13_lv_nmos w=1u l=2u ng=1 $ raises the clamp at ss and in the cold, where vgp sits lower
+
 * KICK
 * A PMOS pull-down stops near its threshold, and once khold is high its gate sits far above its source, so it
 * leaks far less into vgp. An NMOS kick leaked nanoamps there at 110 C, which bent the output up by 0.8 mV.
-XMkick vss khold vgp vdd sg13_lv_pmos w=1u l=1u ng=1
+XMkick vss khold vgp vgp sg13_lv_pmos w=2u l=1u ng=1 $ own well on vgp, so no body effect and no source junction
 
 * WIRE LOADS
 Xwire_khold khold vss cparasitic c=30f $ runs to the knee hold switch in the core
