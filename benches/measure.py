@@ -13,6 +13,9 @@ START_SUPPLY_V = 1.08
 START_SUPPLY_TOLERANCE = 0.02
 SETTLE_BAND = 0.01
 LOW_FREQUENCY_PHASE_LIMIT_DEG = 45.0
+# The psrr bench sweeps the supply from 1 Hz to 100 MHz; a sweep that stops short of either end is not the row's.
+PSRR_SWEEP_HZ = (1.0, 100e6)
+PSRR_SWEEP_TOLERANCE = 1e-6
 
 SPICE_SCALE = {
     "t": 1e12,
@@ -170,6 +173,29 @@ def unity_crossing(freq, loop_gain):
     ugf = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     phase_at = phase[before] + fraction * (phase[after] - phase[before])
     return float(ugf), float(180.0 + phase_at)
+
+
+# SUPPLY REJECTION
+
+def worst_rejection(freq, response, sweep=PSRR_SWEEP_HZ):
+    """Smallest rejection -20 log10 |vref/vdd| over the sweep, in dB, and the frequency where it falls."""
+    freq = finite_vector(freq, "freq")
+    response = np.asarray(response, dtype=complex).ravel()
+    if response.size != freq.size or freq.size < 2:
+        raise MeasureError("freq and the output response need the same length and at least two points")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the output response holds a value that is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    low, high = sweep
+    if freq[0] > low * (1 + PSRR_SWEEP_TOLERANCE) or freq[-1] < high * (1 - PSRR_SWEEP_TOLERANCE):
+        raise MeasureError(f"the sweep runs from {freq[0]:.4g} to {freq[-1]:.4g} Hz, not from {low:.4g} to {high:.4g} Hz")
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasureError("the output response holds a zero")
+    rejection = -20 * np.log10(magnitude)
+    worst = int(np.argmin(rejection))
+    return float(rejection[worst]), float(freq[worst])
 
 
 # FILES
@@ -342,7 +368,15 @@ def command_startup():
     command_settle()
 
 
-COMMANDS = {"settle": command_settle, "startup": command_startup, "pm": command_pm}
+def command_psrr():
+    # wrdata gives frequency, real and imaginary part of v(vref) for a supply source of unit AC magnitude.
+    data = read_columns(work_folder() / "psrr.dat", 3)
+    min_db, at_hz = worst_rejection(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    print(f"min_db = {min_db:.3f}")
+    print(f"fmin_hz = {at_hz:.6g}")
+
+
+COMMANDS = {"settle": command_settle, "startup": command_startup, "pm": command_pm, "psrr": command_psrr}
 
 
 def main(argv):

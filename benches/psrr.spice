@@ -15,8 +15,10 @@ ac lin 1 1 1
 let dc_db = -db(v(vref))
 echo "dc_db = $&dc_db"
 
-* SWEEP FOR THE DATASHEET
-ac dec 10 1 100meg
+* SWEEP FROM 1 HZ TO 100 MHZ, 5 PF LOAD
+* The post step (measure.py psrr) reads it and prints the smallest rejection, min_db, and its frequency, fmin_hz.
+* The datasheet draws it.
+ac dec 20 1 100meg
 wrdata psrr.dat v(vref)
 .endc
 .end

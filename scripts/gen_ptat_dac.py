@@ -19,7 +19,18 @@ SWITCH_L = 0.5
 INVERTER_W = 0.3
 INVERTER_L = 1.0
 
-WIRE_LOADS = {"pt": 60, "vref": 30}
+# Estimated wire loads in fF and the net each one is to. pt is the PMOS gate line of the diode, the sources and the
+# start-up sense, and it has to follow vdd, so its route is to be drawn over a vdd shield; vref runs over vss.
+WIRE_LOADS = {"pt": (60, "vdd"), "vref": (30, "vss")}
+
+# OUTPUT CAPACITOR
+# The supply reaches vref through about 0.15 pF of drain, switch and route capacitance (the bank's two output units,
+# this DAC's cells, the knee's output switch and the routes), which against the 5 pF monitor input alone left 32 dB
+# of supply rejection from 1 to 100 MHz. The capacitor to vss takes that floor above 45 dB and damps the band just
+# above the loop's unity gain, where the bank's output current follows the loop. The project allows 20 pF at vref
+# in all; 115 um x 115 um of MIM is 19.9 pF at the typical corner. With R3 and the load it sets a 5.5 us time
+# constant, which adds about 15 us to the start-up from zero.
+OUTPUT_CAP_SIDE = 115.0
 
 
 def size(value):
@@ -66,8 +77,12 @@ def netlist():
     ]
     for index in reversed(range(BITS)):
         lines += bit(index)
+    lines.append("* OUTPUT CAPACITOR")
+    lines.append(f"Xcout vref vss cap_cmim w={size(OUTPUT_CAP_SIDE)} l={size(OUTPUT_CAP_SIDE)}"
+                 " $ 19.9 pF, supply rejection above the loop's bandwidth")
+    lines.append("")
     lines.append("* WIRE LOADS")
-    lines += [f"Xwire_{net} {net} vss cparasitic c={load}f" for net, load in WIRE_LOADS.items()]
+    lines += [f"Xwire_{net} {net} {to} cparasitic c={load}f" for net, (load, to) in WIRE_LOADS.items()]
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -22,7 +22,12 @@ XMclamp3 clamp2 clamp2 khold vss sg13_lv_nmos w=1u l=2u ng=1 $ raises the clamp 
 * KICK
 * A PMOS pull-down stops near its threshold, and once khold is high its gate sits far above its source, so it
 * leaks far less into vgp. An NMOS kick leaked nanoamps there at 110 C, which bent the output up by 0.8 mV.
-XMkick vss khold vgp vgp sg13_lv_pmos w=2u l=1u ng=1 $ own well on vgp, so no body effect and no source junction
+* The kick's well sits on vgp and its drain would leak 70 pA out of vgp at ff and 110 C, so a thick-oxide switch
+* opens the drain once khold rises and the drain floats up to vgp.
+XMkick kick_drain khold vgp vgp sg13_lv_pmos w=2u l=1u ng=1 $ own well on vgp, so no body effect and no source junction
+XMkickoff kick_drain kick_on vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMkickonp kick_on khold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ small gates on khold, which only the pull discharges
+XMkickonn kick_on khold vss vss sg13_lv_nmos w=0.15u l=2u ng=1 $ weak, so kick_on stays high with khold clamped at 0.7 V
 
 * WIRE LOADS
 Xwire_khold khold vss cparasitic c=30f $ runs to the knee hold switch in the core

@@ -22,6 +22,7 @@ from measure import (  # noqa: E402
     settle_us,
     spice_number,
     unity_crossing,
+    worst_rejection,
 )
 
 
@@ -409,8 +410,95 @@ def test_pm_bad_files_fail(two_pole_run, spoil):
     assert done.stdout == ""
 
 
+# SUPPLY REJECTION
+
+PSRR_FREQ = np.logspace(0, 8, 161)
+
+
+def resonant_response(freq, rs=99e3, r=1e3, c=1e-9, f0=200e3):
+    inductance = 1 / ((2 * math.pi * f0) ** 2 * c)
+    s = 2j * math.pi * np.asarray(freq)
+    parallel = 1 / (1 / r + 1 / (s * inductance) + s * c)
+    return parallel / (rs + parallel)
+
+
+def test_worst_rejection_known_answer():
+    min_db, at_hz = worst_rejection(PSRR_FREQ, resonant_response(PSRR_FREQ))
+    assert min_db == pytest.approx(40.0, abs=0.05)
+    assert at_hz == pytest.approx(200e3, rel=0.06)
+
+
+def test_worst_rejection_takes_the_smallest_rejection_anywhere():
+    # a flat 60 dB with one point at 30 dB near the top of the sweep
+    response = np.full(PSRR_FREQ.size, 1e-3 + 0j)
+    response[-3] = 10 ** (-30 / 20) * 1j
+    min_db, at_hz = worst_rejection(PSRR_FREQ, response)
+    assert min_db == pytest.approx(30.0)
+    assert at_hz == PSRR_FREQ[-3]
+
+
+@pytest.mark.parametrize("freq, response", [
+    (PSRR_FREQ[:-20], resonant_response(PSRR_FREQ[:-20])),     # stops at 10 MHz
+    (PSRR_FREQ[20:], resonant_response(PSRR_FREQ[20:])),       # starts at 10 Hz
+    (PSRR_FREQ[::-1], resonant_response(PSRR_FREQ[::-1])),     # falling frequencies
+    (PSRR_FREQ, np.zeros(PSRR_FREQ.size)),                     # no response
+    (PSRR_FREQ, np.full(PSRR_FREQ.size, np.nan)),              # not finite
+    (PSRR_FREQ, resonant_response(PSRR_FREQ)[:-1]),            # lengths differ
+])
+def test_worst_rejection_fails(freq, response):
+    with pytest.raises(MeasureError):
+        worst_rejection(freq, response)
+
+
+@pytest.fixture
+def resonant_run(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / "resonant_supply.spice"
+    shutil.copy(CASES / "resonant_supply.spice", deck)
+    (tmp_path / "home").mkdir()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": os.environ["PATH"], "HOME": str(tmp_path / "home")})
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "psrr.dat").is_file()
+    return tmp_path
+
+
+def test_psrr_resonant_supply(resonant_run):
+    done = run_measure("psrr", resonant_run, SIGNOFF_DIR=str(resonant_run))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert set(found) == {"min_db", "fmin_hz"}
+    assert found["min_db"] == pytest.approx(40.0, abs=0.05)
+    assert found["fmin_hz"] == pytest.approx(200e3, rel=0.06)
+
+
+def test_psrr_reads_the_work_folder_from_cwd(resonant_run):
+    done = run_measure("psrr", resonant_run, cwd=resonant_run)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["min_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "empty", "text", "columns", "short"])
+def test_psrr_bad_files_fail(resonant_run, spoil):
+    sweep = resonant_run / "psrr.dat"
+    lines = sweep.read_text().splitlines()
+    if spoil == "missing":
+        sweep.unlink()
+    elif spoil == "empty":
+        sweep.write_text("")
+    elif spoil == "text":
+        sweep.write_text("\n".join(lines[:10] + ["frequency v(vref)"] + lines[10:]))
+    elif spoil == "columns":
+        sweep.write_text("\n".join(" ".join(line.split()[:2]) for line in lines))
+    elif spoil == "short":
+        sweep.write_text("\n".join(lines[:-30]))
+    done = run_measure("psrr", resonant_run, SIGNOFF_DIR=str(resonant_run))
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
 def test_unknown_command_fails(tmp_path):
-    done = run_measure("psrr", tmp_path, SIGNOFF_DIR=str(tmp_path))
+    done = run_measure("nosuch", tmp_path, SIGNOFF_DIR=str(tmp_path))
     assert done.returncode == 2
     assert "usage" in done.stderr
 
