@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import gen_core  # noqa: E402
+import gen_ptat_dac  # noqa: E402
 import trim  # noqa: E402
 from measure import MeasureError, read_columns, read_table  # noqa: E402
 
@@ -38,11 +39,11 @@ CHARGE = 1.602176634e-19
 N_R0 = gen_core.R0_UNITS
 N_R1B = gen_core.R1B_UNITS
 N_R3 = gen_core.R3_UNITS
-DENSITY = 24  # Q1 carries 3 units on 16 HBTs, Q2 one unit on 128
+DENSITY = 3 * gen_core.Q2_UNITS / gen_core.Q1_UNITS  # Q1 carries 3 bank units, Q2 one
 NF = 1.018  # npn13G2 forward emission coefficient and its temperature coefficient, the kit's model card
 TNF = 1.5e-4
 FULL_PTAT = 63
-K_LSB = 1 / 112  # one DAC source finger against the 112 of the pt diode
+K_LSB = 1 / gen_ptat_dac.DIODE_UNITS  # one DAC source finger against the pt diode's fingers
 FULL_COMP = 15
 K_KLSB = 1 / gen_core.KNEE_DIODE_FINGERS  # one knee output finger against the knee diode
 EV_PER_KELVIN = 8.617333262e-5

@@ -6,9 +6,9 @@
 * trim search sets guess_temp to the temperature of its next op; the slopes are from a typical-corner sweep.
 .param guess_temp=25
 .nodeset v(xref.vgp)={vdd-0.55+0.33e-3*(guess_temp-25)}
-.nodeset v(xref.na)={0.61-1.55e-3*(guess_temp-25)} v(xref.nb)={0.61-1.55e-3*(guess_temp-25)}
-.nodeset v(xref.xcore.ne)={0.526-1.85e-3*(guess_temp-25)} v(vref)=0.6
-.nodeset v(xref.ibias)={0.33-0.34e-3*(guess_temp-25)} v(xref.pt)={vdd-0.33+0.6e-3*(guess_temp-25)}
+.nodeset v(xref.na)={0.6-1.55e-3*(guess_temp-25)} v(xref.nb)={0.6-1.55e-3*(guess_temp-25)}
+.nodeset v(xref.xcore.ne)={0.516-1.85e-3*(guess_temp-25)} v(vref)=0.6
+.nodeset v(xref.ibias)={0.33-0.34e-3*(guess_temp-25)} v(xref.pt)={vdd-0.339+0.5e-3*(guess_temp-25)}
 .nodeset v(xref.khold)={vdd} v(xref.xcore.kn)={vdd-0.1}
 .nodeset v(xref.xamp.folda)={vdd-0.26-0.56e-3*(guess_temp-25)} v(xref.xamp.foldb)={vdd-0.26-0.56e-3*(guess_temp-25)}
 .nodeset v(xref.xamp.nbp)={vdd-0.54+0.29e-3*(guess_temp-25)} v(xref.xamp.ncp)={vdd-0.57+0.27e-3*(guess_temp-25)}

@@ -26,7 +26,9 @@ SWEEP_STEP_C = 5
 SWEEP_TEMPS_C = list(range(0, 111, SWEEP_STEP_C))
 WRITTEN_RESOLUTION_V = 1e-8  # wrdata keeps nine significant digits
 CROSS_CHECK_V = 1e-4  # op tolerance, a tenth of one LSB
-OP_TOLERANCES = ".option reltol=1e-6 vntol=1e-9"
+# With the default tolerances an op drifted by up to 30 uV with the path it was reached by. reltol 1e-6 failed every
+# op of the extracted core at ss, 1.08 V and 0 C (gmin and source stepping too) where 1e-5 converges.
+OP_TOLERANCES = ".option reltol=1e-5 vntol=1e-9"
 WORKING_RANGE_V = (0.5, 0.7)  # outside it an operating point found a dead state of the core
 RETRY_GUESS_C = 5  # an op outside the range is tried once more from a guess this much warmer
 
@@ -69,20 +71,48 @@ def pick_lines(name, codes, values, target):
 
 
 def op_lines(temp_c, node="v(vref)", window=WORKING_RANGE_V, indent="  "):
-    """An op at temp_c, tried once more from a warmer guess when node lies outside window.
+    """An op at temp_c, tried again from other guesses while node lies outside window.
 
     When Newton, gmin and source stepping all fail, ngspice falls back to a transient op that holds the harness's
-    supply at its time-0 value of 0 V, so a failed op shows as a dead output. The second try starts elsewhere; if it
-    fails too, the dead value stays and the range checks of the search reject the run.
+    supply at its time-0 value of 0 V, so a failed op shows as a dead output. The retries start from a guess
+    RETRY_GUESS_C warmer, then from the 25 C guess, the one the guess's slopes were taken at: at ss, 1.08 V and 0 C
+    the op failed from the 0 C and 5 C guesses and converged from the 25 C one. If every try fails, the dead value
+    stays and the range checks of the search reject the run.
     """
     low, high = window
-    return [f"{indent}reset", f"{indent}option temp={temp_c}", f"{indent}op",
-            f"{indent}if {node} < {low} | {node} > {high}",
-            f"{indent}  echo retried an op at {temp_c} C from a guess at {temp_c + RETRY_GUESS_C} C",
-            f"{indent}  alterparam guess_temp = {temp_c + RETRY_GUESS_C}",
-            f"{indent}  reset", f"{indent}  option temp={temp_c}", f"{indent}  op",
-            f"{indent}  alterparam guess_temp = {temp_c}",
-            f"{indent}end"]
+    lines = [f"{indent}reset", f"{indent}option temp={temp_c}", f"{indent}op"]
+    retries = [temp_c + RETRY_GUESS_C] + ([PTAT_TEMP_C] if PTAT_TEMP_C not in (temp_c, temp_c + RETRY_GUESS_C) else [])
+    for guess in retries:
+        lines += [f"{indent}if {node} < {low} | {node} > {high}",
+                  f"{indent}  echo retried an op at {temp_c} C from a guess at {guess} C",
+                  f"{indent}  alterparam guess_temp = {guess}",
+                  f"{indent}  reset", f"{indent}  option temp={temp_c}", f"{indent}  op",
+                  f"{indent}  alterparam guess_temp = {temp_c}",
+                  f"{indent}end"]
+    return lines
+
+
+def sweep_lines(stem="sweep"):
+    """The 0 to 110 C sweep as two dc temperature sweeps out of the 25 C op, up and down, each point from the last.
+
+    A sweep that began at 0 C from the guess failed there at some codes on the extracted core (dynamic gmin stepping,
+    then a singular matrix in true gmin stepping), and ngspice fell back to a dead transient op. The 25 C op is the
+    one the guess was taken at.
+    """
+    return [f"alterparam guess_temp = {PTAT_TEMP_C}", "reset",
+            f"dc temp {PTAT_TEMP_C} {SWEEP_TEMPS_C[-1]} {SWEEP_STEP_C}", f"wrdata {stem}_hot.dat v(vref)",
+            f"dc temp {PTAT_TEMP_C} {SWEEP_TEMPS_C[0]} {-SWEEP_STEP_C}", f"wrdata {stem}_cold.dat v(vref)"]
+
+
+def read_two_sided(folder, stem="sweep"):
+    """The curve over SWEEP_TEMPS_C from the two sweeps of sweep_lines; both must agree at 25 C."""
+    hot_temps = [temp for temp in SWEEP_TEMPS_C if temp >= PTAT_TEMP_C]
+    cold_temps = [temp for temp in reversed(SWEEP_TEMPS_C) if temp <= PTAT_TEMP_C]
+    hot = read_sweep(Path(folder) / f"{stem}_hot.dat", hot_temps, columns=2)
+    cold = read_sweep(Path(folder) / f"{stem}_cold.dat", cold_temps, columns=2)
+    if abs(hot[0] - cold[0]) > CROSS_CHECK_V:
+        raise TrimError(f"the two sweeps differ at {PTAT_TEMP_C} C: {hot[0]:.6f} and {cold[0]:.6f} V")
+    return np.concatenate([cold[:0:-1], hot])
 
 
 def trim_deck(header, netlist, top, harness, vdd):
@@ -145,19 +175,13 @@ def trim_deck(header, netlist, top, harness, vdd):
         "alterparam comp = $&comp_pick",
         "",
         "* SWEEP AT BOTH CODES",
-        "* A temperature sweep starts each point from the last one, where a cold op of the extracted core is slow.",
-        f"alterparam guess_temp = {SWEEP_TEMPS_C[0]}",
-        "reset",
-        f"dc temp {SWEEP_TEMPS_C[0]} {SWEEP_TEMPS_C[-1]} {SWEEP_STEP_C}",
-        "set sweep_plot = $curplot",
+        *sweep_lines(),
         "",
         "* RESULTS",
         "setplot $ptat_plot",
         "wrdata ptat.dat ptat_code ptat_vref",
         "setplot $comp_plot",
         "wrdata comp.dat comp_code comp_vref",
-        "setplot $sweep_plot",
-        "wrdata sweep.dat v(vref)",
         "setplot $pick_plot",
         "wrdata picks.dat picks",
         ".endc",
@@ -182,10 +206,7 @@ def curve_deck(header, netlist, top, harness, vdd, ptat, comp):
         ".control",
         f"alterparam ptat = {ptat}",
         f"alterparam comp = {comp}",
-        f"alterparam guess_temp = {SWEEP_TEMPS_C[0]}",
-        "reset",
-        f"dc temp {SWEEP_TEMPS_C[0]} {SWEEP_TEMPS_C[-1]} {SWEEP_STEP_C}",
-        "wrdata sweep.dat v(vref)",
+        *sweep_lines(),
         ".endc",
         "",
         ".end",
@@ -252,7 +273,7 @@ def agreed_pick(name, simulated, codes, values, target):
 def evaluate(folder):
     ptat_vref = read_sweep(folder / "ptat.dat", PTAT_CODES)
     comp_vref = read_sweep(folder / "comp.dat", COMP_CODES)
-    sweep_vref = read_sweep(folder / "sweep.dat", SWEEP_TEMPS_C, columns=2)
+    sweep_vref = read_two_sided(folder)
     ptat_simulated, comp_simulated = read_picks(folder / "picks.dat")
     for name, values in [("ptat", ptat_vref), ("comp", comp_vref), ("sweep", sweep_vref)]:
         low, high = WORKING_RANGE_V
@@ -286,7 +307,7 @@ def write_curve(path, temps, volts):
 def trim(folder, header, netlist, top, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ["ptat.dat", "comp.dat", "sweep.dat", "picks.dat", "curve.csv"]:
+    for name in ["ptat.dat", "comp.dat", "sweep_hot.dat", "sweep_cold.dat", "picks.dat", "curve.csv"]:
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "trim.sp").write_text(trim_deck(Path(header).resolve(), Path(netlist).resolve(),
@@ -304,14 +325,14 @@ def curve(folder, header, netlist, top, vdd, codes):
         raise TrimError(f"codes {ptat}, {comp} lie outside 0 to 63 and -15 to 15")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ["sweep.dat", "curve.csv"]:
+    for name in ["sweep_hot.dat", "sweep_cold.dat", "curve.csv"]:
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "curve.sp").write_text(curve_deck(Path(header).resolve(), Path(netlist).resolve(),
                                                 Path(top).resolve(), HARNESS, vdd, ptat, comp))
     run_ngspice(folder, "curve.sp")
 
-    sweep_vref = read_sweep(folder / "sweep.dat", SWEEP_TEMPS_C, columns=2)
+    sweep_vref = read_two_sided(folder)
     low, high = WORKING_RANGE_V
     if np.any(sweep_vref < low) or np.any(sweep_vref > high):
         raise TrimError(f"the curve has outputs outside {low} to {high} V, a dead operating point")

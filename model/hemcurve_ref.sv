@@ -28,7 +28,7 @@ module hemcurve_ref #(
   parameter real K_OUT = 2.00494,       // bank units into vref
   parameter real K_PT = 0.750841,       // tap current at pt over IP
   parameter real IPT_LEAK = 6.8386e-12, // leakage at pt at 25 C (A)
-  parameter real K_LSB = 1.0 / 112,     // one DAC finger over the pt diode
+  parameter real K_LSB = 1.0 / 96,      // one DAC finger over the pt diode
   parameter real K_QK = 1.3345,         // knee sink over IP
   parameter real K_SRC = 0.597509,      // knee source over the unit current
   parameter real KNEE_SOFT = 4.6416e-08, // width of the knee's turn-on (A)

@@ -8,12 +8,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_core  # noqa: E402
 import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-TAPS = {"na": [f"xqt_{index}" for index in range(4)] + [f"xqk_{index}" for index in range(4)],
-        "nb": [f"xqbal_{index}" for index in range(8)]}
-REFERENCE = [f"xq1_{index}" for index in range(16)]
+TAPS = {"na": [f"xqt_{index}" for index in range(gen_core.QT_UNITS)]
+        + [f"xqk_{index}" for index in range(gen_core.QK_UNITS)],
+        "nb": [f"xqbal_{index}" for index in range(gen_core.QT_UNITS + gen_core.QK_UNITS)]}
+REFERENCE = [f"xq1_{index}" for index in range(gen_core.Q1_UNITS)]
 
 
 def probe(device, quantity):

@@ -8,10 +8,13 @@ import sys
 R0_UNITS = 27
 R1B_UNITS = 129
 R3_UNITS = 37
-Q1_UNITS = 16
-Q2_UNITS = 128
-QT_UNITS = 4
-QK_UNITS = 4
+# The kit's mismatch model gives each npn13G2 instance a 10% sigma of IS. With 16 units, Q1's spread made about 75%
+# of the variance of the output before trim (doc/design_notes.md, vout_mismatch); 24 units take that down by a third.
+# Q2, Qt and Qk keep their density against Q1, so every current stays as it was.
+Q1_UNITS = 24
+Q2_UNITS = 192
+QT_UNITS = 6
+QK_UNITS = 6
 
 # RESISTOR UNIT
 R_W = "1u"
@@ -80,7 +83,7 @@ def netlist(args):
 
     out.append("* KNEE SUBTRACTION")
     out.append(f"Xksrc kn vgp vdd vdd sg13_lv_pmos w={args.knee_w} l=24u ng=1 $ a share of the bank current, L as the bank")
-    out += hbt_units("qk", "kn", "na", "vss", QK_UNITS, "PTAT sink, four units against IS spread")
+    out += hbt_units("qk", "kn", "na", "vss", QK_UNITS, "PTAT sink, a quarter of Q1 as Qt")
     out.append(f"Xkdiode kn kn vdd vdd sg13_lv_pmos w={args.knee_diode}u l={KNEE_UNIT_L} ng={args.knee_diode}"
                f" $ {args.knee_diode} fingers against one for the lowest bit")
     out.append("Xkhold kn khold vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ holds the knee off until the core runs")

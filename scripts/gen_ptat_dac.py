@@ -5,7 +5,9 @@ import argparse
 import sys
 
 BITS = 6
-DIODE_UNITS = 112
+# The diode sets the LSB against the pt current, the finest ratio knob of the core: with Q1 on 24 HBTs its lower VBE
+# moved zero TC four and a half codes above mid code at 112 fingers, and 96 bring it back near code 31.
+DIODE_UNITS = 96
 
 # UNIT SOURCE
 UNIT_W = 1.0
@@ -72,7 +74,7 @@ def netlist():
         f".subckt hc_ptat_dac vdd vss pt vref {codes}",
         "",
         "* MIRROR DIODE",
-        unit_fingers("diode", "pt", "pt", DIODE_UNITS, "one LSB is a 112th of the pt current"),
+        unit_fingers("diode", "pt", "pt", DIODE_UNITS, f"one LSB is a {DIODE_UNITS}th of the pt current"),
         "",
     ]
     for index in reversed(range(BITS)):

@@ -10,25 +10,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
-from measure import MeasureError, box_tc_ppm, read_columns  # noqa: E402
+from measure import MeasureError, box_tc_ppm  # noqa: E402
 
 CODES = [0, 32, 63]
-TEMPS_C = list(range(0, 111, 10))
+TEMPS_C = trim.SWEEP_TEMPS_C
 
 
 def deck(folder, vdd, comp):
     lines = trim.design_deck_head("hemcurve-ref slope at three PTAT codes", folder, vdd)
-    lines += [".control", f"alterparam comp = {comp}",
-             "* Every op opens a plot of its own, so the results live in one named plot.",
-             "setplot new", "set slope_plot = $curplot",
-             f"let slope_vref = vector({len(CODES) * len(TEMPS_C)}) * 0"]
-    index = 0
+    lines += [".control", f"alterparam comp = {comp}"]
+    # Each curve is the trim search's: two dc temperature sweeps out of the 25 C op, each point from the last.
     for code in CODES:
-        lines.append(f"alterparam ptat = {code}")
-        for celsius in TEMPS_C:
-            lines += ["reset", f"option temp={celsius}", "op", f"let {{$slope_plot}}.slope_vref[{index}] = v(vref)"]
-            index += 1
-    lines += ["setplot $slope_plot", "wrdata slope.dat slope_vref", ".endc", ".end"]
+        lines += [f"alterparam ptat = {code}", *trim.sweep_lines(f"code{code}")]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -53,22 +47,20 @@ def main(argv=None):
     vdd = trim.CORNER_VDD[args.corner]
 
     folder = trim.design_folder(ROOT / "build" / "ratio_sweep" / args.corner, args.corner)
-    (folder / "slope.dat").unlink(missing_ok=True)
+    for code in CODES:
+        for side in ("hot", "cold"):
+            (folder / f"code{code}_{side}.dat").unlink(missing_ok=True)
     (folder / "slope.sp").write_text(deck(folder, vdd, args.comp))
     try:
         trim.run_ngspice(folder, "slope.sp")
-        data = read_columns(folder / "slope.dat", 2)
+        curves = {code: trim.read_two_sided(folder, f"code{code}") for code in CODES}
     except (trim.TrimError, MeasureError) as error:
         print(f"ratio_sweep: {error}", file=sys.stderr)
         return 1
-    volts = data[:, 1]
-    if volts.size != len(CODES) * len(TEMPS_C):
-        print(f"ratio_sweep: slope.dat holds {volts.size} points, not {len(CODES) * len(TEMPS_C)}", file=sys.stderr)
-        return 1
 
     print(f"corner = {args.corner}, vdd = {vdd:g} V, comp_code = {args.comp}")
-    for row, code in enumerate(CODES):
-        slope, at25, box = summarize(TEMPS_C, volts[row * len(TEMPS_C):(row + 1) * len(TEMPS_C)])
+    for code in CODES:
+        slope, at25, box = summarize(TEMPS_C, curves[code])
         print(f"ptat_code {code:2d}: slope {slope * 1e6:+.1f} uV/K, vout(25 C) {at25:.5f} V, box {box:.1f} ppm/C")
     return 0
 

@@ -25,9 +25,10 @@ def log_text(base_na, base_nb, collector):
 @pytest.mark.parametrize("base_na, base_nb", [(5e-10, 4e-10), (4e-10, 5e-10)])
 def test_totals_keep_their_sides(base_na, base_nb):
     on_na, on_nb, q1 = base_balance(parse(log_text(base_na, base_nb, 1.25e-7)))
-    assert on_na == pytest.approx(8 * base_na)
-    assert on_nb == pytest.approx(8 * base_nb)
-    assert q1 == pytest.approx(16 * 1.25e-7)
+    # 6 Qt and 6 Qk units on na, 12 balance units on nb, 24 Q1 units
+    assert on_na == pytest.approx(12 * base_na)
+    assert on_nb == pytest.approx(12 * base_nb)
+    assert q1 == pytest.approx(24 * 1.25e-7)
 
 
 def test_missing_value_fails():

@@ -267,8 +267,12 @@ def write_data(folder, ptat_vref, comp_vref, sweep_vref, picks, ptat_codes=None)
 
     table("ptat.dat", trim.PTAT_CODES if ptat_codes is None else ptat_codes, ptat_vref)
     table("comp.dat", trim.COMP_CODES, comp_vref)
-    rows = [f" {key:.8e}  {value:.8e} " for key, value in zip(trim.SWEEP_TEMPS_C, sweep_vref)]
-    (folder / "sweep.dat").write_text("\n".join(rows) + "\n")
+    # The curve comes as two sweeps out of 25 C, one up and one down, as sweep_lines writes them.
+    points = dict(zip(trim.SWEEP_TEMPS_C, sweep_vref))
+    for name, temps in [("sweep_hot.dat", [temp for temp in trim.SWEEP_TEMPS_C if temp >= 25]),
+                        ("sweep_cold.dat", [temp for temp in reversed(trim.SWEEP_TEMPS_C) if temp <= 25])]:
+        rows = [f" {temp:.8e}  {points[temp]:.8e} " for temp in temps]
+        (folder / name).write_text("\n".join(rows) + "\n")
     (folder / "picks.dat").write_text("".join(f" {pick:.8e}  {pick:.8e} \n" for pick in picks))
 
 
@@ -309,19 +313,35 @@ def test_evaluate_rejects_a_missing_point(tmp_path):
         trim.evaluate(tmp_path)
 
 
-@pytest.mark.parametrize("spoil", ["nan", "short", "missing", "text", "picks"])
-def test_evaluate_rejects_bad_files(tmp_path, spoil):
+def test_evaluate_joins_the_two_sweeps_in_order(tmp_path):
+    ptat, comp, sweep = good_data()
+    write_data(tmp_path, ptat, comp, sweep, [37, 11])
+    assert trim.evaluate(tmp_path)["sweep_vref"] == pytest.approx(sweep, abs=1e-8)
+
+
+def test_evaluate_rejects_sweeps_that_disagree_at_25_c(tmp_path):
     write_data(tmp_path, *good_data(), [37, 11])
-    sweep = tmp_path / "sweep.dat"
+    cold = tmp_path / "sweep_cold.dat"
+    lines = cold.read_text().splitlines()
+    cold.write_text("\n".join([" 2.50000000e+01  6.01000000e-01 "] + lines[1:]) + "\n")
+    with pytest.raises(trim.TrimError, match="differ at 25 C"):
+        trim.evaluate(tmp_path)
+
+
+@pytest.mark.parametrize("side", ["sweep_hot.dat", "sweep_cold.dat"])
+@pytest.mark.parametrize("spoil", ["nan", "short", "missing", "text", "picks"])
+def test_evaluate_rejects_bad_files(tmp_path, spoil, side):
+    write_data(tmp_path, *good_data(), [37, 11])
+    sweep = tmp_path / side
     lines = sweep.read_text().splitlines()
     if spoil == "nan":
-        sweep.write_text("\n".join(lines[:5] + [" 2.5e+01  nan"] + lines[6:]))
+        sweep.write_text("\n".join(lines[:3] + [" 2.5e+01  nan"] + lines[4:]))
     elif spoil == "short":
         sweep.write_text("\n".join(lines[:-1]))
     elif spoil == "missing":
         sweep.unlink()
     elif spoil == "text":
-        sweep.write_text("\n".join(lines[:5] + ["Error: no such vector"] + lines[5:]))
+        sweep.write_text("\n".join(lines[:3] + ["Error: no such vector"] + lines[3:]))
     elif spoil == "picks":
         (tmp_path / "picks.dat").write_text(" 3.7e+01  3.7e+01 \n")
     with pytest.raises(trim.TrimError):
@@ -364,16 +384,22 @@ def test_corner_header(corner, sections):
 
 
 # RETRIED OPERATING POINTS
-def test_an_op_outside_the_range_is_tried_once_more_from_a_warmer_guess():
+def test_an_op_outside_the_range_is_tried_from_a_warmer_guess_then_from_25_c():
     lines = trim.op_lines(100)
     assert lines[:3] == ["  reset", "  option temp=100", "  op"]
     assert lines[3] == "  if v(vref) < 0.5 | v(vref) > 0.7"
-    assert "    alterparam guess_temp = 105" in lines and lines[-2:] == ["    alterparam guess_temp = 100", "  end"]
-    assert lines.count("  op") == 1 and lines.count("    op") == 1
+    assert lines.index("    alterparam guess_temp = 105") < lines.index("    alterparam guess_temp = 25")
+    assert lines[-2:] == ["    alterparam guess_temp = 100", "  end"]
+    assert lines.count("  op") == 1 and lines.count("    op") == 2
+
+
+def test_an_op_at_25_c_is_tried_once_more():
+    lines = trim.op_lines(25)
+    assert lines.count("    op") == 1 and "    alterparam guess_temp = 30" in lines
 
 
 def test_the_search_retries_every_op():
     deck = trim.trim_deck(Path("/h"), Path("/n"), Path("/t"), Path("/harness"), 1.2)
     codes = len(trim.COMP_CODES)
-    assert deck.count("retried an op at 25 C") == 1 and deck.count("retried an op at 100 C") == codes
-    assert deck.count("\n  op\n") == 1 + codes and deck.count("\nop\n") == codes
+    assert deck.count("retried an op at 25 C") == 1 and deck.count("retried an op at 100 C") == 2 * codes
+    assert deck.count("\n  op\n") == 1 + 2 * codes and deck.count("\nop\n") == codes
