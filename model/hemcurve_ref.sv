@@ -5,41 +5,41 @@ module hemcurve_ref #(
 
   // RESISTORS
   parameter real RU25 = 5206.73,        // rppd unit at 25 C (ohm)
-  parameter real RTC1 = 1.5342e-04,     // its first and second temperature coefficients (1/K, 1/K^2)
-  parameter real RTC2 = 3.9475e-07,
+  parameter real RTC1 = 0.000153416,     // its first and second temperature coefficients (1/K, 1/K^2)
+  parameter real RTC2 = 3.94746e-07,
   parameter real N_R0 = 27,             // rppd units in R0, R1b and R3
   parameter real N_R1B = 129,
   parameter real N_R3 = 37,
 
   // BIPOLARS
-  parameter real VG0 = 0.981208,        // VBE of Q1 against temperature (V, V, 1)
-  parameter real VBE25 = 0.609911,
-  parameter real ETA = 3.21475,
+  parameter real VG0 = 0.979851,        // VBE of Q1 against temperature (V, V, 1)
+  parameter real VBE25 = 0.599261,
+  parameter real ETA = 3.28989,
   parameter real NF = 1.018,            // the kit's npn13G2 emission coefficient and its temperature coefficient
   parameter real TNF = 1.5e-4,
   parameter real DENSITY = 24,          // current density of Q1 over Q2
-  parameter real DVBE_E0 = 2.7846e-05,  // DVBE beyond nf, tnf and the density: a line in T (V, V/K) ...
-  parameter real DVBE_E1 = 9.4093e-07,
-  parameter real DVBE_LEAK = 1.0146e-06, // ... and junction leakage, its value at 25 C (V)
-  parameter real EA_LEAK = 0.65,        // activation energy of the leakage (eV)
+  parameter real DVBE_E0 = 3.7619e-05,  // DVBE beyond nf, tnf and the density: a line in T (V, V/K) ...
+  parameter real DVBE_E1 = 9.31713e-07,
+  parameter real DVBE_LEAK = 3.53178e-07, // ... and junction leakage, its value at 25 C (V)
+  parameter real EA_LEAK = 0.78,        // activation energy of the leakage (eV)
 
   // CURRENT STEERING
-  parameter real K_BASE = -0.00383606,  // unit current beyond IP + IC, over IP: balance base current and bank
-  parameter real K_OUT = 2.00494,       // bank units into vref
-  parameter real K_PT = 0.750841,       // tap current at pt over IP
-  parameter real IPT_LEAK = 6.8386e-12, // leakage at pt at 25 C (A)
+  parameter real K_BASE = -0.00376561,  // unit current beyond IP + IC, over IP: balance base current and bank
+  parameter real K_OUT = 2.00478,       // bank units into vref
+  parameter real K_PT = 0.750832,       // tap current at pt over IP
+  parameter real IPT_LEAK = 1.93346e-12, // leakage at pt at 25 C (A)
   parameter real K_LSB = 1.0 / 96,      // one DAC finger over the pt diode
-  parameter real K_QK = 1.3345,         // knee sink over IP
-  parameter real K_SRC = 0.597509,      // knee source over the unit current
-  parameter real KNEE_SOFT = 4.6416e-08, // width of the knee's turn-on (A)
+  parameter real K_QK = 1.31921,         // knee sink over IP
+  parameter real K_SRC = 0.595534,      // knee source over the unit current
+  parameter real KNEE_SOFT = 4.64159e-08, // width of the knee's turn-on (A)
   parameter real K_KLSB = 1.0 / 160,    // one knee output finger over the knee diode
-  parameter real K_NEG = 1.0478,        // knee current taken out of vref over the one added, same code
+  parameter real K_NEG = 1.04628,        // knee current taken out of vref over the one added, same code
 
   // SUPPLY AND START-UP
-  parameter real DVREF_DVDD = -3.7482e-04, // V/V at DC
+  parameter real DVREF_DVDD = -0.000202664, // V/V at DC
   parameter real VDD_NOM = 1.2,         // supply of the block runs (V)
-  parameter real VDD_START = 0.833,     // output held at 0 V below this supply (V)
-  parameter real TAU_START = 4.386e-6     // first-order settling once above it (s)
+  parameter real VDD_START = 0.919,     // output held at 0 V below this supply (V)
+  parameter real TAU_START = 7.17672e-06     // first-order settling once above it (s)
 ) (
   input  real        vdd,
   input  real        temp_c,
