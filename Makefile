@@ -5,7 +5,7 @@ CORNER ?= tt
 # The locked limits file is included by a configuration and is not one itself.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv fresh-trim netlists gds extract own-drc unit-count layout-png check-netlists test trim trim-mismatch crossings ratio-sweep knee core-bias signoff ci clean model-test datasheet-plots
+.PHONY: all venv fresh-trim netlists gds extract own-drc unit-count layout-png check-netlists test trim trim-mismatch crossings ratio-sweep knee core-bias psrr-probe signoff ci clean model-test datasheet-plots
 
 all: netlists gds
 
@@ -86,6 +86,10 @@ knee: venv
 
 core-bias: venv
 	$(PYTHON) scripts/core_bias.py --corner ss --temp 110
+
+# Supply ripple on the inner nodes at a few frequencies, extracted core (CORNER=tt, ss or ff)
+psrr-probe: extract
+	$(PYTHON) scripts/psrr_probe.py --corner $(CORNER)
 
 # REAL-NUMBER MODEL
 # Some vvp versions exit 0 after $fatal, so each log must also hold its pass line and no FATAL or ERROR.

@@ -50,7 +50,10 @@ def deck(folder, vdd, temp_c):
 def parse(log):
     table = {}
     for name, frequency, value in VALUE.findall(log):
-        table[name, frequency] = float(value)
+        try:
+            table[name, frequency] = float(value)
+        except ValueError:
+            raise trim.TrimError(f"unparsed probe value {name}_at_{frequency} = {value}") from None
     missing = [(name, frequency) for name in PROBES for frequency in FREQUENCIES if (name, frequency) not in table]
     if missing:
         raise trim.TrimError(f"{len(missing)} probe values missing from the log, first {missing[0]}")
