@@ -27,7 +27,8 @@ Findings
      - The first resistor ratios assumed a VBE slope of about −1.9 mV/K. The kit's npn13G2 gives about
        −1.35 mV/K, so zero TC fell near 0.52 V, and a 25 C trim to 0.600 V would have left several hundred ppm/C.
      - A typical-corner sweep came first and set R1b/R0 and (Mo/M2)·R3/R1b (27, 129 and 37 rppd units, two
-       output units against one M2 unit), later 28, 132 and 38 units for DR-11.
+       output units against one M2 unit), later 28, 132 and 38 units for DR-11, and 27, 129 and 37 again in the
+       second release, where the signed knee and the DAC diode centre the trim (DR-19).
      - ``make ratio-sweep`` (tt, comp_code 0): −78.2, +9.5 and +94.4 µV/K at ptat_code 0, 32 and 63, so zero TC
        lies near code 29. Rows vout_typical, vout_corners and tc_trimmed.
    * - DR-2
@@ -36,7 +37,8 @@ Findings
        instance spreads the untrimmed output over about 2.2% sigma, and a one-unit Qk moves the knee by tens of
        kelvin.
      - Q1 is 16 unit instances and Q2 128, with a 3:1 branch-current ratio for a density ratio of 24. Qt and Qk
-       are four instances each. No matched HBT uses m= or Nx above 1.
+       are four instances each. No matched HBT uses m= or Nx above 1. In the second release Q1 is 24 instances,
+       Q2 192, Qt and Qk six each (DR-19).
      - Row vout_mismatch (40 samples, slow, 1.08 V, 0 C) and rows vout_trimmed_mismatch and tc_trimmed_mismatch
        (trim search, 8 samples, tt), both in the runs section.
    * - DR-3
@@ -173,7 +175,8 @@ core added these cases.
      - Trimmed TC over mismatch: a sample with a rising residual slope picks comp_code 0 and keeps it.
      - R3/R1b raised by 0.37% (R0 28, R1a 44, R1b 132, R3 38), so every sample leaves a falling slope for the
        knee, and the knee step doubled (160-finger diode) to reach the falling tail. Three attempts are in
-       doc/design_notes.md.
+       doc/design_notes.md. The second release replaces the raised ratio by a knee that can also subtract
+       (comp_sign) and a re-centred nominal (DR-19).
      - 40-sample trim runs at tt (worst 27.1 ppm/C before, 19.0 ppm/C after) and at slow and fast; row
        tc_trimmed_mismatch.
    * - DR-12
@@ -218,3 +221,40 @@ core added these cases.
      - hc_mirror carries the route loads of na, nb, vgp and vref, and hc_amp and hc_startup loads on their own
        long nets.
      - amp_phase_margin and startup_settle at every corner.
+
+Second release
+--------------
+
+A review of the second-release plan (signed knee, supply rejection to 100 MHz, start-up without overshoot) added
+these cases, numbered on from DR-17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR-18
+     - high
+     - The plan's cure for the dip in supply rejection near 200 kHz, compensation tied to the supply, is already
+       there: the bank's gates hold vgp to vdd. Capacitance at vref only scales the output admittance, so 40 dB by
+       capacitance alone would take about 36 pF, whose time constant loses the start-up row at slow.
+     - The injection was found first (``scripts/psrr_probe.py``, ac on the supply, ripple on the bank's
+       gate-source, na, nb, ne, the DAC gate, the amplifier's bias, folding and mirror nodes, at each corner) and
+       cured where it enters: na, nb and vref routed over vss, shorter cascodes, a load mirror of a quarter of the
+       area with its pole above the dip, then one 19.9 pF cmim at vref (20 pF in all at most).
+     - psrr_min at every corner (42.00 / 41.83 / 40.98 dB at tt / slow / fast, extracted core); startup_settle and
+       startup_peak with the capacitor; the probe table in doc/design_notes.md.
+   * - DR-19
+     - medium
+     - A sign on the knee helps only the samples whose residual slope rises; the others need the nominal centred
+       within 0.1%, which one rppd unit of R3 (2.6%) cannot give, and less offset-like spread.
+     - Q1 on 24 HBTs (its IS spread carried about two thirds of the untrimmed variance) with Q2, Qt, Qk and the
+       balance units scaled to keep every density; the DAC diode at 96 fingers as the fine knob that puts zero TC
+       at code 31.5 and 0.6002 V. Larger bank units and the larger load mirror were tried and lost the start-up
+       and supply-rejection rows.
+     - ``make ratio-sweep`` (tt); vout_mismatch on three draws (0.00574, 0.00459, 0.00596 against 0.00666);
+       ``make trim-mismatch`` (300 samples at tt) and 40-sample trims at slow and fast, in doc/design_notes.md.

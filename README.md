@@ -7,9 +7,10 @@ The core is a current-mode (Banba) reference on npn13G2 transistors and rppd res
 with an NMOS input pair holds the two diode branches at one voltage through a common-centroid PMOS bank, and the
 output is the sum of bank, PTAT-DAC and knee currents in one resistor. A first-order reference bows down at both ends
 of the range, so a knee branch adds max(0, PTAT − CTAT) to the output sum above about 50 C (piecewise-linear
-curvature compensation). The start-up senses real HBT current, pulls the bank on until it flows, and then frees the
-knee branch. Two static codes trim the part: ptat_code sets the output to 0.600 V at 25 C, then comp_code sets the
-knee strength from a reading at 100 C.
+curvature compensation); comp_sign turns the knee round, so that it takes the same current out of the sum. The
+start-up senses real HBT current, pulls the bank on until it flows, without overshoot, and then frees the knee
+branch. Static codes trim the part: ptat_code sets the output to 0.600 V at 25 C, then the signed knee code
+(comp_sign with comp_code, −15 to +15) from a reading at 100 C.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, operating conditions, electrical characteristics over
 the corners, the trim procedure and the main curves. model/hemcurve_ref.sv is the real-number SystemVerilog model
@@ -24,8 +25,8 @@ for the chip's simulations.
         ▲ kick                     khold         │
    hc_startup ◄── pt ─────────────────────┐      │
                                           ▼      ▼
-   hc_core ── Q1 (16) ∥ R1a at na; R0 + Q2 (128) ∥ R1b at nb; Qt → pt; Qk + knee mirror → vref; R3 at vref
-   hc_ptat_dac ◄── pt; ptat_code × I_LSB → vref                         comp_code ┘
+   hc_core ── Q1 (24) ∥ R1a at na; R0 + Q2 (192) ∥ R1b at nb; Qt → pt; Qk + knee mirror ± vref; R3 at vref
+   hc_ptat_dac ◄── pt; ptat_code × I_LSB → vref; 19.9 pF to vss  comp_sign, comp_code ┘
                                                                          vref → 5 pF monitor input
 ```
 
@@ -37,57 +38,61 @@ for the chip's simulations.
 | vss | supply | ground |
 | vref | output | 0.600 V after trim, unbuffered, for a 5 pF load |
 | ptat_code[5:0] | input | PTAT weight, static, binary; mid code 32 |
+| comp_sign | input | knee sign, static: 0 adds the knee current to vref, 1 takes it out |
 | comp_code[3:0] | input | knee strength, static, binary; 0 turns the knee off |
 
 ## Results
 
-The figures come from `signoff run signoff/hemcurve.toml` on the three corners of the specification: tt (1.2 V,
-25 C), slow (ss, 1.08 V, 0 C, wcs passives and HBTs) and fast (ff, 1.32 V, 110 C, bcs). In that run hc_core is the
-drawn core, extracted (`make extract`), and the other blocks are schematics with estimated wire loads; the view
-column says so for each row. The model row compares model/hemcurve_ref.sv, with parameters from block runs of the
-same extracted circuit, against the transistors. The drawn core itself is judged by
-`signoff run signoff/hc_core.toml` (DRC, LVS, own rules, unit counts, one row).
+The figures come from `signoff sim signoff/hemcurve.toml BENCH --corner C` on the three corners of the
+specification: tt (1.2 V, 25 C), slow (ss, 1.08 V, 0 C, wcs passives and HBTs) and fast (ff, 1.32 V, 110 C, bcs),
+one run for each bench and corner on the circuit of this commit; `signoff run signoff/hemcurve.toml`, which CI
+runs, judges the same benches. hc_core is the drawn core, extracted (`make extract`), and the other blocks are
+schematics with estimated wire loads. The model row compares model/hemcurve_ref.sv, with parameters from block runs
+of the same circuit, against the transistors. The drawn core itself is judged by `signoff run signoff/hc_core.toml`
+(DRC, LVS, own rules, unit counts, one row). Rows marked "own" are the project's second-release rows, in
+signoff/hemcurve.toml and not in the lock.
 
-| Row | Limit | tt | slow | fast | View |
-|---|---|---|---|---|---|
-| Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6010 V | 0.6051 V | 0.5966 V | extracted core |
-| 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.22 mV | 0.28 mV | 0.13 mV | extracted core |
-| Trim codes (ptat_code, comp_code) | | 31, 4 | 25, 3 | 36, 8 | extracted core |
-| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 7.3 ppm/C | 6.8 ppm/C | 10.6 ppm/C | extracted core |
-| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 20.2 / 0 µs | 30.5 / 0 µs | 16.6 / 0 µs | extracted core |
-| Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 66.7° | 63.7° | 73.9° | extracted core |
-| DC supply rejection (psrr_dc) | ≥ 40 dB | 97.9 dB | 64.1 dB | 48.9 dB | extracted core |
-| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 13.74 / 13.84 / 14.15 µA | | | extracted core |
-| Model against transistors, 0 to 110 C at the trimmed codes (model_agreement) | ≤ 0.3 mV at tt | 0.031 mV | (0.075 mV) | (0.102 mV) | model against extracted core |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6006 V | 0.6046 V | 0.5967 V |
+| 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.27 mV | 0.15 mV | 0.29 mV |
+| Trim codes (ptat_code, signed knee code) | | 31, +1 | 26, −3 | 36, +6 |
+| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 6.89 ppm/C | 5.48 ppm/C | 10.93 ppm/C |
+| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 33.1 / 0 µs | 46.2 / 0 µs | 32.9 / 0 µs |
+| Highest vref after the supply passes 1.08 V, both ramps (startup_peak, own) | ≤ 0.66 V | 0.6007 V | 0.6046 V | 0.5970 V |
+| Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 73.2° | 71.1° | 78.9° |
+| DC supply rejection (psrr_dc) | ≥ 40 dB | 74.3 dB | 74.0 dB | 48.2 dB |
+| Smallest supply rejection, 1 Hz to 100 MHz, 5 pF (psrr_min, own) | ≥ 40 dB | 42.0 dB at 178 kHz | 41.8 dB at 158 kHz | 41.0 dB at 126 kHz |
+| Shift of the mean output, 50 mV supply sine at 10 / 100 MHz (ripple_shift, own) | ≤ 0.1 mV | +0.004 / +0.002 mV | −0.031 / −0.033 mV | +0.009 / +0.027 mV |
+| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 14.07 / 14.18 / 14.51 µA | 12.75 / 12.87 / 13.22 µA | 15.70 / 15.79 / 16.07 µA |
+| Model against transistors, 0 to 110 C at the trimmed codes (model_agreement) | ≤ 0.3 mV at tt | 0.035 mV | | |
 
-| Mismatch row | Limit | Result | View |
-|---|---|---|---|
-| Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00642 | extracted core |
-| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.04 to 0.37 mV | extracted core |
-| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 5.9 to 14.2 ppm/C | extracted core |
-
-The model row binds at tt only; the slow and fast figures in brackets come from
-`signoff sim signoff/hemcurve.toml model --corner slow` (and `fast`) and judge nothing.
+| Mismatch row | Limit | Result |
+|---|---|---|
+| Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00574 (seeds 2 and 3: 0.00459, 0.00596) |
+| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.03 to 0.42 mV |
+| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 6.3 to 9.5 ppm/C |
 
 | Drawn core (signoff/hc_core.toml) | Result |
 |---|---|
 | DRC (the kit's deck) and the own rule decks | no marker |
-| LVS | 417 devices and 12 ports match |
+| LVS | 498 devices and 13 ports match |
 | Unit counts (`make unit-count`) | every string and group equal to the schematic |
-| core_dvbe, ΔVBE/VT of Q1 against Q2 at forced currents (3.19 to 3.28) | 3.234 / 3.258 / 3.262 at tt / slow / fast, extracted (signoff run) |
+| core_dvbe, ΔVBE/VT of Q1 against Q2 at forced currents (3.19 to 3.28) | 3.226 to 3.258 over the three corners, extracted |
 | Layout faults | R0 unit bridged caught by lvs, R1b unit bridged caught by the unit count |
 
-The fast corner misses the stretch row (10 ppm/C), which gates nothing, by 0.6 ppm/C. The 97.9 dB at tt is a near cancellation of supply
-paths at that one corner, not a margin; the fast figure (48.9 dB) is the smallest. Longer runs outside CI (300
-mismatch samples of the trim search at tt and 40 at slow and fast, all on the extracted core, earlier runs on the
-schematic, ten corner crossings) are in doc/design_notes.md.
+The fast corner misses the stretch row (10 ppm/C), which gates nothing, by 0.9 ppm/C. A part trimmed at its
+corner's supply and run at the other two keeps its 25 C output within 0.12 mV from 1.08 to 1.32 V (doc/design_notes.md,
+"Operating points across supply"). The rejection curve to 100 MHz, the start-up curves and the trimmed output at
+three supplies are in the datasheet; the mismatch runs of the trim search, the supply-ripple probe and every
+attempt are in doc/design_notes.md.
 
 ![The drawn core](doc/hc_core.png)
 
 ![Output after trim at the typical corner](doc/curve_tt.png)
 
-The curve is drawn by `make trim` (scripts/plot_curve.py) from the typical-corner trim run on the schematic
-(ptat_code 31, comp_code 4, 7.3 ppm/C); the datasheet draws the extracted curves of all three corners.
+The curve is drawn by `make trim` (scripts/plot_curve.py) from the typical-corner trim run on the schematic core
+(ptat_code 31, knee code +1, 6.77 ppm/C); the datasheet draws the extracted curves of all three corners.
 
 ## Running it
 
@@ -123,12 +128,15 @@ runs the trim search on the transistors, runs the model at the trimmed codes and
 distance between the two curves. Its run folder holds hemcurve_ref_params.svh, parameters.csv, codes.txt,
 curves.csv and knee.csv.
 
-In a clean clone on 8 cores the whole of .ci/run took 561 s, within the 30 minutes that CI aims at. Its last
-signoff verdicts are SIGNOFF PASS for hemcurve, hc_core and crossings. CI ends by printing signoff/pending, which
-holds the 'tool:' rows below and the stretch row's miss at the fast corner.
+.ci/run prints its own wall time as its last line (ci: N s); CI aims at 30 minutes on 8 cores. In a clean clone
+of the first release it took 561 s; the second release adds the 100 MHz supply sweep, six ripple transients and a
+larger HBT array. The last verdicts are SIGNOFF PASS for hemcurve, hc_core and crossings; the stretch row gates
+nothing, and its miss at the fast corner stands in signoff/pending. CI ends by printing signoff/pending, which holds
+the 'tool:' rows below and that miss.
 
 Other make targets are design runs whose results are kept in doc/design_notes.md and doc/design_review.rst:
-`ratio-sweep`, `knee`, `core-bias`, `crossings` (the shortest benches at ten corner crossings) and `trim-mismatch`
+`ratio-sweep`, `knee`, `core-bias`, `psrr-probe` (supply ripple on the inner nodes), `crossings` (the shortest
+benches at ten corner crossings) and `trim-mismatch`
 (300 mismatch samples of the trim search; `VIEW=--schematic` for the schematic core). `make layout-png` draws
 doc/hc_core.png.
 
@@ -152,7 +160,14 @@ best figure and the reason it is open.
 ## Not built, and omissions
 
 - The 300-sample trim run on the extracted core (`make trim-mismatch`, outside CI) is recorded in
-  doc/design_notes.md: median 8.8 ppm/C, one sample of 300 above 20 ppm/C (25.2 ppm/C at comp_code 0).
+  doc/design_notes.md: median 8.37 ppm/C, worst 12.57 ppm/C, none above 15 ppm/C, 44 of 300 above 10 ppm/C,
+  every ptat_code (20 to 41) and knee code (−10 to +10) inside its range.
+- Not met, and not rows: the aims of a trimmed TC at or below 5 ppm/C at every corner (6.89, 5.48 and 10.93 ppm/C
+  at tt, slow and fast) and of at most 5% of 300 samples above 10 ppm/C (44 of 300, 14.7%). The hot end of every trimmed
+  curve rises with the HBTs' junction leakage above about 85 C, which the knee, acting from about 50 C, does not
+  follow. The 40-sample trim runs at slow and fast on the second-release circuit have not been run yet.
+- The power-down pin, the noise and output-impedance figures, the other four blocks drawn and the macro with its
+  LEF are not built yet.
 - signoff takes no own rule decks in a configuration of kind analog, so the two decks of rules/ (wide-line spacing
   and LU.b with contacted ties) run in `make own-drc`. signoff's LVS compares merged strings within 1%, so
   `make unit-count` holds every count exactly. signoff's extraction turns HBT self-heating back on, so the benches

@@ -3,13 +3,14 @@
 hemcurve-ref is a 0.600 V voltage reference for on-die voltage and thermal monitors on IHP SG13G2. It runs from the
 1.2 V core rail and drives a 5 pF monitor input directly, without a buffer.
 
-The core is a current-mode (Banba) reference built from npn13G2 transistors and rppd resistors. Q1 (16 units) and
-Q2 (128 units) carry currents in a 3:1 ratio, and a folded-cascode amplifier with an NMOS input pair holds their two
+The core is a current-mode (Banba) reference built from npn13G2 transistors and rppd resistors. Q1 (24 units) and
+Q2 (192 units) carry currents in a 3:1 ratio, and a folded-cascode amplifier with an NMOS input pair holds their two
 branch nodes at one voltage through a common-centroid PMOS bank. The output is the sum of the bank, PTAT-DAC and
 knee currents in one resistor. A first-order reference bows down at both ends of the temperature range, so a knee
 branch adds max(0, PTAT − CTAT) to the output sum, soft from about 40 C and strong above 60 C (piecewise-linear
-curvature compensation). The start-up circuit senses real HBT current, pulls the bank on until that current flows
-and then frees the knee branch. Two static codes trim the part: ptat_code sets the PTAT weight and comp_code the
+curvature compensation); with comp_sign high the same current is taken out of the sum instead. The start-up
+circuit senses real HBT current, pulls the bank on until that current flows, without overshoot, and then frees the
+knee branch. Static codes trim the part: ptat_code sets the PTAT weight, and comp_sign with comp_code the signed
 knee strength.
 
 ## Pins
@@ -20,6 +21,7 @@ knee strength.
 | vss | supply | ground |
 | vref | analog output | 0.600 V after trim, unbuffered, for a 5 pF monitor input |
 | ptat_code5 .. ptat_code0 | digital input | PTAT weight, binary, ptat_code5 is the MSB, mid code 32 |
+| comp_sign | digital input | knee sign: 0 adds the knee current to vref, 1 takes the same current out |
 | comp_code3 .. comp_code0 | digital input | knee strength, binary, comp_code3 is the MSB, 0 turns the knee off |
 
 The code inputs are static levels at vdd or vss. They must be settled before the output is used and must not
@@ -41,70 +43,91 @@ load current is taken from the output resistor's current and moves the output.
 Typ is the typical corner (tt, 1.2 V, 25 C). Min and max are taken over the three corners of the specification:
 tt, slow (ss MOS, wcs passives and HBTs, 1.08 V, 0 C) and fast (ff MOS, bcs passives and HBTs, 1.32 V, 110 C).
 In every run hc_core is the extracted drawn core (`make extract`) and the other blocks are schematics with
-estimated wire loads. The run column names the run of the table below that made the figure.
+estimated wire loads. The run column names the run of the table below that made the figure; "own" marks a limit
+of the project's, not of the specification.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
-|---|---|---|---|---|---|---|---|---|
-| Output voltage before trim | mid codes (ptat_code 32, comp_code 8), after power-up | 0.5966 | 0.6010 | 0.6051 | V | 0.594 to 0.606 at tt, 0.58 to 0.62 | hemcurve | extracted core |
-| Output error at 25 C after trim | \|vref − 0.600 V\| | 0.13 | 0.22 | 0.28 | mV | ≤ 1 | hemcurve | extracted core |
-| Temperature coefficient after trim | box method, 0 to 110 C | 6.8 | 7.3 | 10.6 | ppm/C | ≤ 20 (stretch 10) | hemcurve | extracted core |
-| Start-up settling time, 1 µs ramp | from all nodes at 0 V, supply at 1.08 V to vref within 1% | 16.6 | 20.2 | 30.5 | µs | ≤ 50 | hemcurve | extracted core |
-| Start-up settling time, 1 ms ramp | as above | 0 | 0 | 0 | µs | ≤ 50 | hemcurve | extracted core |
-| Peak of vref during start-up, 1 µs ramp | from all nodes at 0 V | 0.606 | 1.04 | 1.17 | V | | hemcurve (startup.dat) | extracted core |
-| Amplifier loop phase margin | | 63.7 | 66.7 | 73.9 | deg | ≥ 55 | hemcurve | extracted core |
-| Supply rejection at DC | | 48.9 | 97.9 | 97.9 | dB | ≥ 40 | hemcurve | extracted core |
-| Supply current | tt, 0 / 25 / 110 C | 13.74 | 13.84 | 14.15 | µA | ≤ 20 | hemcurve | extracted core |
-| Model output against the transistors | 0 to 110 C at the trimmed codes | | 0.031 | | mV | ≤ 0.3 at tt | hemcurve | model against extracted core |
-| ΔVBE/VT of Q1 against Q2 | hc_core alone, forced branch currents | 3.234 | 3.234 | 3.262 | | 3.19 to 3.28 | hc_core | extracted core |
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Output voltage before trim | mid codes (ptat_code 32, comp_code +8), after power-up | 0.5967 | 0.6006 | 0.6046 | V | 0.594 to 0.606 at tt, 0.58 to 0.62 | top |
+| Output error at 25 C after trim | \|vref − 0.600 V\| | 0.15 | 0.27 | 0.29 | mV | ≤ 1 | trim |
+| Temperature coefficient after trim | box method, 0 to 110 C | 5.48 | 6.89 | 10.93 | ppm/C | ≤ 20 (stretch 10) | trim |
+| Start-up settling time, 1 µs ramp | from all nodes at 0 V, supply at 1.08 V to vref within 1% | 32.9 | 33.1 | 46.2 | µs | ≤ 50 | startup |
+| Start-up settling time, 1 ms ramp | as above | 0 | 0 | 0 | µs | ≤ 50 | startup |
+| Peak of vref after the supply passes 1.08 V | 1 µs and 1 ms ramps, from all nodes at 0 V | 0.5970 | 0.6007 | 0.6046 | V | ≤ 0.66 (own) | startup |
+| Amplifier loop phase margin | | 71.1 | 73.2 | 78.9 | deg | ≥ 55 | stability |
+| Supply rejection at DC | 5 pF load | 48.2 | 74.3 | 74.3 | dB | ≥ 40 | psrr |
+| Smallest supply rejection, 1 Hz to 100 MHz | 5 pF load | 41.0 | 42.0 | 42.0 | dB | ≥ 40 (own) | psrr |
+| Shift of the mean output under supply ripple | 50 mV sine at 10 and 100 MHz through 10 Ω, 5 pF load | −0.033 | +0.004 | +0.027 | mV | ≤ 0.1 in magnitude (own) | ripple |
+| Supply current | 0 / 25 / 110 C at each corner | 12.75 | 14.18 | 16.07 | µA | ≤ 20 | supply |
+| Model output against the transistors | 0 to 110 C at the trimmed codes | | 0.035 | | mV | ≤ 0.3 at tt | model |
+| ΔVBE/VT of Q1 against Q2 | hc_core alone, forced branch currents | 3.226 | | 3.258 | | 3.19 to 3.28 | hc_core |
 
-On a fast supply ramp vref overshoots before it settles, to 1.04 V at tt and 1.17 V at fast, so the monitor input
-must tolerate the supply voltage during start-up. The 97.9 dB at tt is a near cancellation of supply paths at that
-one corner and not a margin. The fast corner sets the minimum. At the slow and fast corners the model lies 0.075 and
-0.102 mV from the transistors (model-corners run); the specification compares it at tt only.
+The output rises monotonically on both ramps: its peak is its working value. The tt DC rejection is where the
+supply paths nearly cancel; the fast corner sets the minimum at DC. Below 100 kHz the loop holds the output; the
+smallest rejection lies between 126 and 178 kHz, just above the loop's unity gain (56 to 85 kHz), and above 1 MHz the
+19.9 pF on vref and the 5 pF load set it.
 
-| Mismatch parameter | Conditions | Result | Unit | Limit | Run | View |
-|---|---|---|---|---|---|---|
-| Output spread before trim, sigma/mean | 40 samples, slow, 1.08 V, 0 C | 0.642 | % | ≤ 0.666 | hemcurve | extracted core |
-| Output error at 25 C after trim | 8 samples, tt | 0.04 to 0.37 | mV | ≤ 1 | hemcurve | extracted core |
-| Temperature coefficient after trim | 8 samples, tt | 5.9 to 14.2 | ppm/C | ≤ 20 | hemcurve | extracted core |
-| Output error at 25 C after trim | 300 samples, tt | 0.002 to 0.447 | mV | | trim-mismatch | extracted core |
-| Temperature coefficient after trim | 300 samples, tt, median / worst | 8.77 / 25.16 | ppm/C | | trim-mismatch | extracted core |
-| Samples above 10 / 20 ppm/C after trim | 300 samples, tt | 83 / 1 | | | trim-mismatch | extracted core |
+| Mismatch parameter | Conditions | Result | Unit | Limit | Run |
+|---|---|---|---|---|---|
+| Output spread before trim, sigma/mean | 40 samples, slow, 1.08 V, 0 C | 0.574 | % | ≤ 0.666 | mismatch |
+| Output error at 25 C after trim | 8 samples, tt | 0.03 to 0.42 | mV | ≤ 1 | trim |
+| Temperature coefficient after trim | 8 samples, tt | 6.3 to 9.5 | ppm/C | ≤ 20 | trim |
+| Output error at 25 C after trim | 300 samples, tt | 0.0006 to 0.493 | mV | | trim-mismatch |
+| Temperature coefficient after trim | 300 samples, tt, median / worst | 8.37 / 12.57 | ppm/C | | trim-mismatch |
+| Samples above 10 / 15 / 20 ppm/C after trim | 300 samples, tt | 44 / 0 / 0 | | | trim-mismatch |
 
-The figures come from these runs:
+The figures come from these runs, each `signoff sim signoff/hemcurve.toml BENCH --corner C` at the three corners on
+this release's circuit, with the bench named in the run column; `signoff run signoff/hemcurve.toml` (CI) judges the
+same benches.
 
 | Run | Command | Notes |
 |---|---|---|
-| hemcurve | `signoff run signoff/hemcurve.toml` (build/signoff/hemcurve/report.json) | every row of the specification |
+| top, trim, startup, stability, psrr, ripple, supply, mismatch, model | `signoff sim signoff/hemcurve.toml BENCH --corner C` | the trim at slow and fast from `--samples 0 --at vdd=1.08,1.2,1.32`, at the corner's own supply |
 | hc_core | `signoff run signoff/hc_core.toml` (build/signoff/hc_core/report.json) | DRC, LVS and extraction of the drawn core, and the ΔVBE row |
 | trim-mismatch | `make trim-mismatch` (build/trim-mismatch) | the trim search over 300 fixed-seed mismatch samples at tt |
-| model-corners | `signoff sim signoff/hemcurve.toml model --corner slow` and `--corner fast` | the model bench at the corners where no row judges it |
 
-The drawn core (hc_core) covers 42 629 µm² and passes the kit's DRC with no marker. LVS matches 417 devices and
-12 ports. The amplifier, mirror, DAC and start-up blocks are not drawn yet.
+The drawn core (hc_core) covers 46 005 µm² and passes the kit's DRC with no marker. LVS matches 498 devices and
+13 ports. The amplifier, mirror, DAC and start-up blocks are not drawn yet.
+
+### Trimmed output at three supplies
+
+A part trimmed at its corner's supply, then run at 1.08, 1.2 and 1.32 V with the same codes (trim bench at fixed
+codes, `--at vdd=1.08,1.2,1.32 --at ptat=P --at comp=C`):
+
+| Corner, codes | Supply | vref at 0 C | at 25 C | at 110 C | Spread, 0 to 110 C |
+|---|---|---|---|---|---|
+| tt, 31, +1 | 1.08 V | 0.59970 V | 0.59966 V | 0.59996 V | 0.48 mV |
+| | 1.2 V | 0.59969 V | 0.59973 V | 0.60003 V | 0.45 mV |
+| | 1.32 V | 0.59965 V | 0.59970 V | 0.59973 V | 0.33 mV |
+| slow, 26, −3 | 1.08 V | 0.59972 V | 0.59985 V | 0.60008 V | 0.36 mV |
+| | 1.2 V | 0.59968 V | 0.59989 V | 0.60011 V | 0.43 mV |
+| | 1.32 V | 0.59962 V | 0.59983 V | 0.59977 V | 0.30 mV |
+| fast, 36, +6 | 1.08 V | 0.60039 V | 0.60017 V | 0.60090 V | 0.90 mV |
+| | 1.2 V | 0.60042 V | 0.60028 V | 0.60106 V | 0.89 mV |
+| | 1.32 V | 0.60042 V | 0.60029 V | 0.60085 V | 0.72 mV |
 
 ## Trim procedure
 
-The part is trimmed in two steps at its operating supply. Ties between two codes go to the lower code.
+The part is trimmed in two steps at its operating supply. The knee code is signed: −15 to +15, where a negative
+code sets comp_sign and its magnitude on comp_code. On a tie the code of smaller magnitude wins, then the lower one.
 
 1. At 25 C, every ptat_code is applied and vref is read. The code whose reading is nearest 0.600 V is kept, and
-   its reading is noted as V25. comp_code may be at any value in this step, because the knee adds under 0.1 mV at
-   25 C (the trim search holds it at 8).
-2. At 100 C, with that ptat_code, every comp_code is applied and vref is read. The code whose reading is nearest
-   V25 is kept.
+   its reading is noted as V25. The knee code may be at any value in this step, because the knee moves the output
+   by under 0.1 mV at 25 C (the trim search holds it at +8).
+2. At 100 C, with that ptat_code, every signed knee code is applied and vref is read. The code whose reading is
+   nearest V25 is kept.
 
-One ptat_code step moves the 25 C output by about 0.76 mV (`make ratio-sweep`, schematic, tt). The codes picked at
-the three corners (hemcurve run) are:
+One ptat_code step moves the 25 C output by about 0.88 mV and the slope by 3.2 µV/K (`make ratio-sweep`,
+schematic, tt). The codes picked at the three corners (trim runs above) are:
 
-| Corner | ptat_code | comp_code | Error at 25 C | TC, 0 to 110 C |
+| Corner | ptat_code | Knee code (comp_sign, comp_code) | Error at 25 C | TC, 0 to 110 C |
 |---|---|---|---|---|
-| tt | 31 | 4 | 0.22 mV | 7.3 ppm/C |
-| slow | 25 | 3 | 0.28 mV | 6.8 ppm/C |
-| fast | 36 | 8 | 0.13 mV | 10.6 ppm/C |
+| tt | 31 | +1 (0, 1) | 0.27 mV | 6.89 ppm/C |
+| slow | 26 | −3 (1, 3) | 0.15 mV | 5.48 ppm/C |
+| fast | 36 | +6 (0, 6) | 0.29 mV | 10.93 ppm/C |
 
-Over the 300 mismatch samples at tt (trim-mismatch run) ptat_code ranged from 16 to 44. comp_code ranged over its
-whole range, with 28 samples at 0 and 2 at 15. A sample at comp_code 0 keeps the residual slope that the 25 C trim
-leaves, because the knee only adds; the one sample above 20 ppm/C (25.2 ppm/C) is such a sample.
+Over the 300 mismatch samples at tt (trim-mismatch run) ptat_code ranged from 20 to 41 and the knee code from −10 to
++10, 92 samples negative; no sample needed an end of either range.
 
 ## Real-number model
 
@@ -112,53 +135,58 @@ model/hemcurve_ref.sv is a real-number SystemVerilog model for the chip's simula
 iverilog -g2012):
 
 ```
-hemcurve_ref #(...) u_ref (.vdd(vdd), .temp_c(temp_c), .ptat_code(ptat_code), .comp_code(comp_code),
-                           .vref(vref), .flag(flag));
+hemcurve_ref #(...) u_ref (.vdd(vdd), .temp_c(temp_c), .ptat_code(ptat_code), .comp_sign(comp_sign),
+                           .comp_code(comp_code), .vref(vref), .flag(flag));
 ```
 
 vdd and temp_c are real inputs (V, C), vref a real output (V). The model holds the first-order core (VBE of Q1,
 ΔVBE from the kit's nf and tnf with a line and a junction-leakage term, the rppd unit's temperature law and the
 resistor and mirror ratios), the PTAT DAC, the knee as the smooth form of max(0, K_QK IP − K_SRC I) scaled by
-comp_code, the DC supply step, and the power-up: vref is 0 V below VDD_START (0.833 V), then relaxes to its value
-with TAU_START (4.39 µs), both from the startup bench at tt; it does not show the overshoot. An X or Z on a code
+comp_code and added or, with comp_sign high, taken out (K_NEG times as much), the DC supply step, and the power-up:
+vref is 0 V below VDD_START (0.919 V), then relaxes to its value with TAU_START (7.18 µs), both from the startup
+bench at tt; the circuit, like the model, does not overshoot. An X or Z on a code
 bit, temp_c outside 0 to 110 C, or vdd below 0, above 1.32 V or NaN sets flag and makes vref NaN.
 
 Its parameter defaults are the typical corner's. The model bench (benches/model.py) writes each corner's into
 hemcurve_ref_params.svh in its run folder, from block runs of that corner with the output held at 0.600 V, and
-compares the model at the trimmed codes with the transistors: 0.031 mV at tt (hemcurve run).
+compares the model at the trimmed codes with the transistors: 0.035 mV at tt (model run).
 
 ## Plots
 
-The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the hemcurve run, its model
-bench's knee.csv and the trim-mismatch run; the script prints the folder each one was read from.
+The plots are drawn by scripts/datasheet_plots.py from the bench runs above (each bench's corner folders gathered
+under one run folder, with `--run`), the model run's knee.csv and the trim-mismatch run; the script prints the
+folder each one was read from. `make datasheet-plots` draws the same plots from a whole `signoff run
+signoff/hemcurve.toml`.
 
 ![vref against temperature after trim](vref_trimmed.png)
 
-vref from 0 to 110 C at the trimmed codes of each corner (hemcurve run, trim bench, extracted core).
+vref from 0 to 110 C at the trimmed codes of each corner, at the corner's supply (trim runs, extracted core).
 
 ![Knee current against temperature](knee_current.png)
 
-Current of the knee branch from 0 to 110 C at tt, the current that comp_code scales into the output (hemcurve
-run, model bench, extracted core). comp_code k passes k/160 of it into vref.
+Current of the knee branch from 0 to 110 C at tt, the current that comp_code scales into the output (model run,
+extracted core). comp_code k passes k/160 of it into vref, or takes K_NEG times that out with comp_sign high.
 
 ![Start-up on the 1 µs ramp](startup_1u.png)
 
 Start-up from all nodes at 0 V on a 1 µs supply ramp at tt, with the 1% band around the working-state output. vref
-peaks at 1.04 V and stays in the band from 20.2 µs after the supply passes 1.08 V (hemcurve run, extracted core).
+rises without overshoot and stays in the band from 33.1 µs after the supply passes 1.08 V (startup run, extracted
+core).
 
 ![Start-up on the 1 ms ramp](startup_1m.png)
 
-Start-up on a 1 ms supply ramp at tt, where the output reaches its band before the supply reaches 1.08 V (hemcurve
+Start-up on a 1 ms supply ramp at tt, where the output reaches its band before the supply reaches 1.08 V (startup
 run, extracted core).
 
 ![Loop gain and phase](loop_gain.png)
 
 Gain and phase of the amplifier loop at the three corners, with the phase margin and unity-gain frequency of each
-(hemcurve run, extracted core).
+(stability runs, extracted core).
 
 ![Supply rejection against frequency](psrr.png)
 
-Supply rejection from 1 Hz to 100 MHz at the three corners (hemcurve run, extracted core).
+Supply rejection from 1 Hz to 100 MHz with the 5 pF load at the three corners (psrr runs, extracted core); the
+smallest figure of each corner is the psrr_min row.
 
 ![Histogram of the trimmed TC](tc_histogram.png)
 

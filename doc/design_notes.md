@@ -167,7 +167,8 @@ supply step; a lone rppd unit gives RU(T). Each attempt is `signoff sim signoff/
 
 - **Operating-point drift.** With ngspice's default tolerances an op at 25 C reached after the 110 C op differed
   by up to 30 µV from one reached from 20 C, enough to show a knee that took current away at 25 C. The trim and
-  the design runs now set reltol=1e-6 and vntol=1e-9, which changed no trim code and took no longer.
+  the design runs set reltol=1e-6 and vntol=1e-9, which changed no trim code and took no longer. In the second
+  release reltol went to 1e-5 (section "Operating points across supply").
 - **Self-heating stalls.** npn13G2 with its default self-heating node gave NaN temperatures and time-step stalls
   in the 0 C operating points and at zero current during power-up. The devices dissipate a few µW, so we set
   selft=0 on every unit.
@@ -384,11 +385,12 @@ failure "A failed op read as a dead output"; codes counted from each sample's co
 
 ## Drawn core
 
-layout/hc_core.py draws hc_core from the kit's PCells (`make gds`), 295 × 145 µm:
+layout/hc_core.py draws hc_core from the kit's PCells (`make gds`), 287 × 160 µm (46 005 µm², `signoff run
+signoff/hc_core.toml`, second release):
 
-- **HBT array.** 18 × 12 npn13G2 units (Nx = 1), the 16 × 10 core in a dummy ring. Q1 sits on a 4 × 4 lattice
-  spread through Q2, no two Q1 units touching, and Qt, Qk and the balance units are point-symmetric about the
-  centre. Neighbouring units share their substrate ring, which carries contacts and Metal1 to vss. Each row's
+- **HBT array.** 18 × 17 npn13G2 units (Nx = 1), the 16 × 15 core in a dummy ring (18 × 12 and 16 Q1 units in
+  the first release). Q1 sits on a 4 × 6 lattice spread through Q2, no two Q1 units touching, and Qt, Qk and the
+  balance units are point-symmetric about the centre. Neighbouring units share their substrate ring, which carries contacts and Metal1 to vss. Each row's
   emitters share one Metal2 rail, so every unit reaches vss the same way.
 - **Resistor array.** Three rows of rppd units (1 µm × 20 µm) at 2 µm pitch with dummies at both ends, each string
   spread evenly along every row and mirrored about its centre, every unit with the same head contacts.
@@ -404,10 +406,10 @@ counts add a few resistor units).
 | Check | Result (`signoff run signoff/hc_core.toml`, `make own-drc`, `make unit-count`) |
 |---|---|
 | DRC, the kit's deck | no marker |
-| LVS | 417 devices and 12 ports match |
+| LVS | 498 devices and 13 ports match (second release; 417 and 12 in the first) |
 | Own rules (wide-line spacing, LU.b with contacted ties) | no marker in six rules |
-| Unit counts | R0 28, R1a 44, R1b 132, R3 38, Q1 16, Q2 128, Qt 4, Qk 4, balance 8, all equal to the schematic |
-| core_dvbe (Q1 against Q2, ΔVBE/VT at forced currents) | 3.2341 / 3.2577 / 3.2618 at tt / slow / fast (`signoff run signoff/hc_core.toml`, extracted); the schematic gives 3.2342 / 3.2576 / 3.2618 (`signoff sim signoff/hc_core.toml core_bias --schematic`) |
+| Unit counts | R0 27, R1a 43, R1b 129, R3 37, Q1 24, Q2 192, Qt 6, Qk 6, balance 12, all equal to the schematic (second release) |
+| core_dvbe (Q1 against Q2, ΔVBE/VT at forced currents) | 3.2262 to 3.2583 over tt, slow and fast (`signoff run signoff/hc_core.toml`, extracted, second release); in the first release 3.2341 / 3.2577 / 3.2618 extracted and 3.2342 / 3.2576 / 3.2618 on the schematic |
 
 ### Schematic against extracted core, row by row
 
@@ -448,3 +450,229 @@ Layout faults (tests/faults):
   it.
 - A Q2 unit left off its strap moves the untrimmed output by about 0.6 mV and the trimmed TC by under 2 ppm/C by
   the plan's estimate, so no row would catch it. It was not planted here.
+
+## Second release: signed knee, re-centred core, supply rejection to 100 MHz, start-up without overshoot
+
+Figures in this section are from the extracted hc_core with the other blocks as schematics, unless a line says
+otherwise. Each names its run; `signoff sim signoff/hemcurve.toml BENCH --corner C` is written "BENCH at C".
+
+### Signed knee (comp_sign)
+
+comp_sign = 0 steers the knee current into vref through the thin-oxide PMOS adder, as in the first release.
+comp_sign = 1 sends it through a thick-oxide NMOS switch into a diode of four 1 µm × 4 µm hv NMOS fingers, whose
+mirror of four equal fingers takes the same current out of vref. An hv NMOS holds the mirror's gate at vss while
+the knee adds. The trim search runs over the signed code −15 to +15, smaller magnitude first on a tie, and the rule
+is unchanged: the code whose 100 C output lies nearest the 25 C output. The model takes the sign with K_NEG, the
+current taken out over the current added at the same code (1.046 at tt, fitted by the model bench at tt).
+
+- **Leaky thin-oxide mirror.** The first NMOS mirror was sg13_lv: with its gate at 0 V it still took 0.5 nA out of
+  vref at 25 C. Fix: hv NMOS for every sign device that touches ks or knd.
+- **Floating mirror stalled the cold op.** With the knee adding, the mirror's gate floated and the cold op of the
+  trim search stalled. Fix: the hold NMOS (Xkndump) on knd, driven from the sign inverter.
+
+### Re-centring (SR-4) and the spread before trim (vout_mismatch)
+
+Every circuit change redraws the fixed-seed samples, so each change below was judged on three draws of the
+mismatch bench at slow, 1.08 V, 0 C: signoff's own (seeds 1 to 40, as CI), `--seed 2` and `--seed 3`. The limit is
+0.00666; the aim is 10% of margin, 0.0060 at most on each draw.
+
+| Attempt | Change | CI draw | seed 2 | seed 3 | Other rows |
+|---|---|---|---|---|---|
+| start | second-release amplifier (load mirror 1.5 µm × 15 µm), Q1 16 and Q2 128 | 0.00619 | 0.00522 | not run | psrr_min 42.25 / 42.09 / 41.21 dB |
+| 1 | load mirror back to 3 µm × 30 µm | 0.00586 | not run | not run | psrr_min 39.54 / 39.21 / 38.87 dB, all under 40 |
+| 2 | bank units 28 µm × 34 µm (twice the area, same W/L) | 0.00602 | 0.00508 | 0.00565 | startup_settle at slow 57.0 µs, over 50 |
+| 3 (kept) | Q1 on 24 HBTs, Q2 on 192, Qt and Qk on 6, 12 balance units; DAC diode of 96 fingers | 0.00574 | 0.00459 | 0.00596 | every row met (tables below) |
+
+psrr_min is tt / slow / fast. Attempt 3 without the DAC change gave 0.00551 / 0.00438 / 0.00575.
+
+Before attempt 3 the spread was taken apart on the CI draw by setting the kit's mm_ok = 0 on groups of HBT units in
+a scratch copy of the extracted netlist (outside the project, not kept): every HBT matched, 0.00295; Q1 matched,
+0.00366; Q2 matched, 0.00551; Qt matched, 0.00648. The kit gives each npn13G2 instance a 10% sigma of IS whatever
+its size, so Q1's 16 units carried about two thirds of the variance. The amplifier and the bank, the levers of
+attempts 1 and 2, hold about a seventh each.
+
+Attempt 3 keeps both densities (3 bank units on 24, 1 on 192, so 24 as before) and every current ratio: Qt and Qk
+keep a quarter of Q1's units, and the balance units match their base load on nb. But Q1's current density falls by
+1.5, so VBE falls by VT ln 1.5, 10.5 mV at 25 C. That cost 6.0 mV at mid codes and −22 µV/K of slope (`make
+ratio-sweep`, schematic core: −12.5 µV/K at ptat_code 32 against +9.5 before), which put zero TC at code 36.6 and
+the mid-code output at 0.5915 V at fast, under vout_typical. The zero-TC voltage itself stayed at 0.600 V. One rppd
+unit of R0 moves the slope by about 32 µV/K, too coarse; the DAC's diode is the finer knob: 96 fingers in place of
+112 raise the LSB by 17% and bring zero TC back near mid code.
+
+`make ratio-sweep` (tt, comp_code 0, schematic core) after attempt 3:
+
+| ptat_code | Slope, 0 to 110 C | vout at 25 C |
+|---|---|---|
+| 0 | −100.6 µV/K | 0.57224 V |
+| 32 | +1.5 µV/K | 0.60061 V |
+| 63 | +100.3 µV/K | 0.62807 V |
+
+Zero TC lies at code 31.5 (3.2 µV/K a code), where the output is 0.6002 V, within the 0.1% of SR-4. The nominal
+trimmed curve at tt (trim at tt, ptat_code 31, comp_code 1) stays within 0.15 mV from 0 to 85 C (−0.310 mV at 0 C,
+−0.274 mV at 25 C, −0.424 mV at 85 C, against 0.600 V) and then rises 0.45 mV to 110 C, the junction-leakage
+upturn of the HBTs that the first release recorded. Before the change every trimmed curve fell 0.3 to 0.6 mV from
+0 to 75 C.
+
+### Supply rejection (SR-3, psrr_min)
+
+**Where it enters.** `scripts/psrr_probe.py --corner C` (extracted core, 5 pF load, op at the corner's temperature)
+puts 1 V ac on the supply source and prints the ripple on the inner nodes in dB. vsg_bank and vsg_dac are the
+gate-source ripple of the bank and of the DAC's sources, which they turn into current; the others are against
+ground. The table is of the kept circuit:
+
+| Node | tt 1 kHz | tt 178 kHz | tt 10 MHz | tt 100 MHz | slow 178 kHz | fast 178 kHz |
+|---|---|---|---|---|---|---|
+| vsg_bank | −59.6 | −48.2 | −48.4 | −50.0 | −46.4 | −48.9 |
+| na | −98.3 | −48.0 | −34.1 | −33.8 | −46.1 | −49.2 |
+| nb | −75.1 | −33.2 | −27.8 | −27.7 | −31.8 | −34.3 |
+| ne | −86.9 | −44.1 | −33.6 | −32.6 | −42.8 | −45.1 |
+| vsg_dac | −74.4 | −42.6 | −46.2 | −47.8 | −42.0 | −42.9 |
+| ibias | −70.5 | −47.7 | −38.1 | −32.1 | −46.5 | −46.9 |
+| folda, foldb | 0.0 | −0.1 | −5.4 | −7.2 | −0.1 | −0.1 |
+| mirror | −30.0 | −21.4 | −19.3 | −29.8 | −19.7 | −22.3 |
+| vref | −72.8 | −42.0 | −48.7 | −56.9 | −41.8 | −41.4 |
+
+- The folding nodes follow the supply: the folding sources hold a fixed gate-source voltage, so their drains see
+  the whole ripple, on both sides alike. What reaches the output is the part that the load mirror does not
+  cancel. Above its pole the mirror side lags, which is why a quarter-area mirror (1.5 µm × 15 µm, pole four times
+  higher) gave 2.7 dB more at the minimum than 3 µm × 30 µm (attempt 1 above).
+- nb carries the most ripple of the core nodes at 178 kHz, where the loop gain has fallen (unity gain near 80 kHz),
+  and the bank's gate-source ripple stays 48 dB down: the gates hold vgp to vdd, as SR-3 said.
+- Above 1 MHz vref is set by capacitance: about 0.15 pF of drains, switches and routes from the supply against the
+  5 pF load and a 19.9 pF cmim to vss in hc_ptat_dac (20 pF in all at most). The 5 pF alone left 32 dB from 1 to
+  100 MHz.
+
+Cures, where it enters: the na, nb and vref routes are drawn over a vss shield (their loads in hc_mirror go to vss,
+where over the supply they coupled the ripple in), the cascodes are 10 µm × 2 µm (half the drain capacitance on the
+mirror node), the input pair has two fingers a side, the load mirror is a quarter of its area, hc_mirror has a vss
+port, and the 19.9 pF cmim sits at vref.
+
+| Corner | psrr_dc | psrr_min | at | Run |
+|---|---|---|---|---|
+| tt | 74.30 dB | 42.00 dB | 178 kHz | psrr at tt |
+| slow | 74.03 dB | 41.83 dB | 158 kHz | psrr at slow |
+| fast | 48.18 dB | 40.98 dB | 126 kHz | psrr at fast |
+
+Before these changes the minimum was about 25 dB near 200 kHz. The DC figure at fast is the loop gain there; the
+phase margin stays 71 to 79° (stability at tt, slow, fast: 73.2°, 71.1°, 78.9°).
+
+### Supply ripple (ripple_shift)
+
+benches/ripple.spice drives a 50 mV sine (amplitude) on the supply pin through the harness's 10 Ω, as a Norton
+current source across it, with the 5 pF load, gear integration and 1 ns steps, starting from the working state. It
+compares the mean of vref over 22 to 23 µs with the mean over the microsecond before the ripple starts.
+
+Which nodes rectify, at tt (`signoff sim ... ripple --corner tt` of a scratch copy with one capacitor left out):
+
+| Circuit | 10 MHz | 100 MHz |
+|---|---|---|
+| kept (3 pF cmim on na, 19.9 pF on vref) | +0.0043 mV | +0.0017 mV |
+| without the 3 pF on na | −0.111 mV | −0.172 mV |
+| without the 19.9 pF on vref | +0.0003 mV | −0.0028 mV |
+
+The shift comes from na: Q1's exponential turns the ripple on na into a lower mean VBE, which the loop carries into
+the PTAT current. The probe table puts −34.1 and −33.8 dB of the supply ripple on na at 10 and 100 MHz with the
+filter, about 1 mV of the 50 mV; without it −26.7 and −24.8 dB (`scripts/psrr_probe.py --corner tt` of the same
+scratch copy), and the mean shift grows as the square of the amplitude. The 3 pF on the amplifier's inn (na), a 44.5 µm square cmim, is the cure; the output capacitor
+does not take part (it is there for psrr_min). The first release moved by −0.44 mV at 10 MHz and −0.72 mV at
+100 MHz at tt.
+
+| Corner | 10 MHz | 100 MHz | Run |
+|---|---|---|---|
+| tt | +0.0043 mV | +0.0017 mV | ripple at tt |
+| slow | −0.0310 mV | −0.0328 mV | ripple at slow |
+| fast | +0.0091 mV | +0.0266 mV | ripple at fast |
+
+The worst, 0.033 mV at slow, leaves a third of the 0.1 mV row.
+
+### Start-up without overshoot (startup_peak)
+
+The kick used to pull vgp towards vss until Qt conducted, so the bank ran at full current and vref overshot to
+1.04 V at tt and 1.17 V at fast on the 1 µs ramp. A stack of two PMOS diodes and one NMOS diode between the supply
+and khold now holds the kick's gate about 1 V below the supply while it is on, so the kick fades as vgp comes
+within a bank threshold of the supply and the bank reaches its working current from below. At 1.08 V and 0 C the
+stack needs more than the supply and khold falls to vss, as before. The kick's well sits on vgp, and a thick-oxide
+NMOS opens its drain once khold rises, so it leaks nothing out of vgp at ff and 110 C.
+
+| Corner | peak, 1 µs ramp | peak, 1 ms ramp | startup_settle, 1 µs ramp | Run |
+|---|---|---|---|---|
+| tt | 0.60064 V | 0.60067 V | 33.05 µs | startup at tt |
+| slow | 0.60456 V | 0.60459 V | 46.19 µs | startup at slow |
+| fast | 0.59674 V | 0.59704 V | 32.93 µs | startup at fast |
+
+The peak is the working value: the output rises monotonically. startup_settle grew from 20 to 33 µs at tt, since
+the bank now approaches its current from below and vref carries 25 pF; at slow it sits 3.8 µs inside its limit.
+
+### Operating points across supply
+
+- **Tight tolerances failed at ss, 1.08 V, 0 C.** With reltol = 1e-6 every op of the extracted core at ss,
+  1.08 V, 0 C failed Newton, gmin and source stepping from any guess, and the transient fallback returned a dead
+  output (`scripts/psrr_probe.py --corner ss`; the 1.2 and 1.32 V trims at slow had not finished in 30 minutes in
+  the first try). reltol = 1e-5 converges from the 25 C guess. The path drift of 30 µV seen at reltol = 1e-3 is
+  then a few tenths of a µV, far under one LSB (0.88 mV).
+- **The cold end of the sweep.** The sweep from 0 to 110 C began at 0 C from the guess; after a code change that op
+  fell back to the transient op at some codes (ratio sweep at ptat_code 63 and 32). The curve is now two dc
+  sweeps out of the 25 C op, up to 110 C and down to 0 C, each point from the last (trim.sweep_lines); the two must
+  agree at 25 C. The ratio sweep uses the same two sweeps; before the change one run of it spent 19 minutes in
+  fallbacks at ptat_code 32, after it the three curves take 15 s.
+- **Retries.** An op outside the working range is tried again from a guess 5 C warmer and then from the 25 C guess
+  (trim.op_lines). The mismatch bench tries 0 C and 100 C guesses and fails a sample that none brings up: before
+  that one sample of a 40-sample draw entered the statistic as a dead output of 0 V.
+
+Trim at the corner's process and temperature at each supply (`signoff sim signoff/hemcurve.toml trim --corner C
+--samples 0 --at vdd=1.08,1.2,1.32`), every search converged:
+
+| Corner | 1.08 V: codes, TC, 25 C error | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt (25 C) | 31, +2; 8.76 ppm/C; 0.332 mV | 31, +1; 6.89 ppm/C; 0.274 mV | 31, +3; 7.53 ppm/C; 0.290 mV |
+| slow (ss, 0 C, wcs) | 26, −3; 5.48 ppm/C; 0.148 mV | 26, −3; 6.42 ppm/C; 0.113 mV | 26, −1; 6.22 ppm/C; 0.158 mV |
+| fast (ff, 110 C, bcs) | 36, +5; 11.43 ppm/C; 0.148 mV | 36, +5; 11.20 ppm/C; 0.256 mV | 36, +6; 10.93 ppm/C; 0.289 mV |
+
+The specification's supply of each corner is tt 1.2 V, slow 1.08 V and fast 1.32 V. ptat_code does not move with
+the supply at any corner, and the knee code by at most two steps.
+
+Fixed codes (each corner's nominal codes at its own supply) swept at the three supplies (`signoff sim
+signoff/hemcurve.toml trim --corner C --samples 0 --at vdd=1.08,1.2,1.32 --at ptat=P --at comp=C`):
+
+| Corner, codes | 1.08 V: vref at 0 / 25 / 110 C, spread | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt, 31, +1 | 0.59970 / 0.59966 / 0.59996 V, 0.48 mV | 0.59969 / 0.59973 / 0.60003 V, 0.45 mV | 0.59965 / 0.59970 / 0.59973 V, 0.33 mV |
+| slow, 26, −3 | 0.59972 / 0.59985 / 0.60008 V, 0.36 mV | 0.59968 / 0.59989 / 0.60011 V, 0.43 mV | 0.59962 / 0.59983 / 0.59977 V, 0.30 mV |
+| fast, 36, +6 | 0.60039 / 0.60017 / 0.60090 V, 0.90 mV | 0.60042 / 0.60028 / 0.60106 V, 0.89 mV | 0.60042 / 0.60029 / 0.60085 V, 0.72 mV |
+
+Spread is the highest less the lowest output from 0 to 110 C. The codes are those of the trim at the corner's own
+supply, so each row is a part trimmed there and run at the other two supplies: the 25 C output moves by at most
+0.12 mV between 1.08 and 1.32 V, and every curve converged at every point. At fast the same part read at 1.08 V
+spans 0.90 mV (13.7 ppm/C) against 0.72 mV (10.9 ppm/C) at its own 1.32 V: the hot end rises more at the lower
+supply.
+
+### Mismatch runs of the trim search, second release
+
+**300 samples at tt.** `make trim-mismatch` (`signoff sim signoff/hemcurve.toml trim --corner tt --samples 300`,
+fixed seeds 1 to 300, extracted core, 2 h 20 min on 8 cores, partly shared with other runs); codes counted from each
+sample's command.log:
+
+| Figure | Second release | First release |
+|---|---|---|
+| Trimmed TC, worst / median | 12.57 ppm/C (sample 249, codes 26, +9) / 8.37 ppm/C | 25.16 / 8.77 ppm/C |
+| Samples above 10 / 15 / 20 ppm/C | 44 (14.7%) / 0 / 0 | 83 (27.7%) / not counted / 1 |
+| 25 C error after trim | 0.0006 to 0.493 mV | 0.002 to 0.447 mV |
+| ptat_code | 20 to 41 | 16 to 44 |
+| Knee code | −10 to +10; 92 samples negative, 42 at 0, none at ±15 | 0 to 15; 28 at 0, 2 at 15 |
+
+ptat_code distribution (code: samples): 20:1 21:1 22:1 23:3 24:3 25:8 26:13 27:14 28:21 29:27 30:25 31:35 32:24
+33:22 34:33 35:25 36:18 37:15 38:7 39:2 40:1 41:1.
+
+Knee code distribution: −10:1 −9:2 −7:3 −6:4 −5:12 −4:12 −3:15 −2:17 −1:26 0:42 +1:36 +2:23 +3:28 +4:20 +5:24
++6:17 +7:8 +8:3 +9:5 +10:2.
+
+- The aim of none above 15 ppm/C is met; the aim of at most 5% above 10 ppm/C is not (14.7%), nor is 5 ppm/C: no
+  sample reaches it, because the nominal curve itself, flat within 0.15 mV to 85 C, rises about 0.45 mV to 110 C
+  with the HBTs' junction leakage, which sets the box of nearly every sample (6.9 ppm/C on the nominal). The worst
+  five (12.3 to 12.6 ppm/C) sit at knee codes +9, +10 and −10, away from the ends of the range.
+- The signed code took the tail away: 92 samples picked a negative code, since their 100 C reading lay above the
+  25 C one, the case that left first-release samples at comp_code 0 with up to 25 ppm/C.
+
+**40 samples at slow and fast.** Not run on the second-release circuit yet: each search takes about twice as long at
+slow and fast as at tt, and the 300-sample run above took the machine time. The first-release runs are in the
+section "Mismatch runs of the trim search".
