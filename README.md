@@ -52,26 +52,26 @@ of the same circuit, against the transistors. The drawn core itself is judged by
 (DRC, LVS, own rules, unit counts, one row). Rows marked "own" are the project's second-release rows, in
 signoff/hemcurve.toml and not in the lock.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6006 V | 0.6046 V | 0.5967 V |
-| 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.27 mV | 0.15 mV | 0.29 mV |
-| Trim codes (ptat_code, signed knee code) | | 31, +1 | 26, −3 | 36, +6 |
-| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 6.89 ppm/C | 5.48 ppm/C | 10.93 ppm/C |
-| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 33.1 / 0 µs | 46.2 / 0 µs | 32.9 / 0 µs |
-| Highest vref after the supply passes 1.08 V, both ramps (startup_peak, own) | ≤ 0.66 V | 0.6007 V | 0.6046 V | 0.5970 V |
-| Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 73.2° | 71.1° | 78.9° |
-| DC supply rejection (psrr_dc) | ≥ 40 dB | 74.3 dB | 74.0 dB | 48.2 dB |
-| Smallest supply rejection, 1 Hz to 100 MHz, 5 pF (psrr_min, own) | ≥ 40 dB | 42.0 dB at 178 kHz | 41.8 dB at 158 kHz | 41.0 dB at 126 kHz |
-| Shift of the mean output, 50 mV supply sine at 10 / 100 MHz (ripple_shift, own) | ≤ 0.1 mV | +0.004 / +0.002 mV | −0.031 / −0.033 mV | +0.009 / +0.027 mV |
-| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 14.07 / 14.18 / 14.51 µA | 12.75 / 12.87 / 13.22 µA | 15.70 / 15.79 / 16.07 µA |
-| Model against transistors, 0 to 110 C at the trimmed codes (model_agreement) | ≤ 0.3 mV at tt | 0.035 mV | | |
+| Row | Limit | tt | slow | fast | Bench run, view |
+|---|---|---|---|---|---|
+| Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6006 V | 0.6046 V | 0.5967 V | top, extracted core |
+| 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.27 mV | 0.15 mV | 0.29 mV | trim (slow and fast at the corner supply), extracted core |
+| Trim codes (ptat_code, signed knee code) | | 31, +1 | 26, −3 | 36, +6 | trim (slow and fast at the corner supply), extracted core |
+| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 6.89 ppm/C | 5.48 ppm/C | 10.93 ppm/C | trim (slow and fast at the corner supply), extracted core |
+| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 33.1 / 0 µs | 46.2 / 0 µs | 32.9 / 0 µs | startup, extracted core |
+| Highest vref after the supply passes 1.08 V, both ramps (startup_peak, own) | ≤ 0.66 V | 0.6007 V | 0.6046 V | 0.5970 V | startup, extracted core |
+| Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 73.2° | 71.1° | 78.9° | stability, extracted core |
+| DC supply rejection (psrr_dc) | ≥ 40 dB | 74.3 dB | 74.0 dB | 48.2 dB | psrr, extracted core |
+| Smallest supply rejection, 1 Hz to 100 MHz, 5 pF (psrr_min, own) | ≥ 40 dB | 42.0 dB at 178 kHz | 41.8 dB at 158 kHz | 41.0 dB at 126 kHz | psrr, extracted core |
+| Shift of the mean output, 50 mV supply sine at 10 / 100 MHz (ripple_shift, own) | ≤ 0.1 mV | +0.004 / +0.002 mV | −0.031 / −0.033 mV | +0.009 / +0.027 mV | ripple, extracted core |
+| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 14.07 / 14.18 / 14.51 µA | 12.75 / 12.87 / 13.22 µA | 15.70 / 15.79 / 16.07 µA | supply, extracted core |
+| Model against transistors, 0 to 110 C at the trimmed codes (model_agreement) | ≤ 0.3 mV at tt | 0.035 mV | | | model, model against extracted core |
 
-| Mismatch row | Limit | Result |
-|---|---|---|
-| Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00574 (seeds 2 and 3: 0.00459, 0.00596) |
-| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.03 to 0.42 mV |
-| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 6.3 to 9.5 ppm/C |
+| Mismatch row | Limit | Result | Bench run, view |
+|---|---|---|---|
+| Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00574 (seeds 2 and 3: 0.00459, 0.00596) | mismatch at slow, three draws, extracted core |
+| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.03 to 0.42 mV | trim, extracted core |
+| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 6.3 to 9.5 ppm/C | trim, extracted core |
 
 | Drawn core (signoff/hc_core.toml) | Result |
 |---|---|
