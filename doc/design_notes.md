@@ -646,6 +646,16 @@ supply, so each row is a part trimmed there and run at the other two supplies: t
 spans 0.90 mV (13.7 ppm/C) against 0.72 mV (10.9 ppm/C) at its own 1.32 V: the hot end rises more at the lower
 supply.
 
+### Design failures of the second release
+
+- **Planted faults that no longer applied.** The two circuit faults of signoff/hemcurve.toml are patches against
+  spice/hc_mirror.spice and spice/hc_ptat_dac.spice. The vss port of hc_mirror and the DAC's output capacitor and
+  96-finger diode moved their context lines, so neither patch applied (`git apply --check`). Fix: both patches
+  written again against the current netlists, with the same slip each; `signoff run signoff/hemcurve.toml --only
+  faults` then caught both (vout_typical and model_agreement), and CI's faults check passes.
+- The tight op tolerance, the cold start of the temperature sweep and the dead mismatch sample are in "Operating
+  points across supply"; the attempts on vout_mismatch in "Re-centring".
+
 ### Mismatch runs of the trim search, second release
 
 **300 samples at tt.** `make trim-mismatch` (`signoff sim signoff/hemcurve.toml trim --corner tt --samples 300`,
