@@ -140,6 +140,35 @@ def peak_v(time, vout, t0):
     return max(at_t0, float(later.max())) if later.size else at_t0
 
 
+# RESTART
+# The source rests at 0 V during a dropout. Its last sample there starts the return ramp, and the sample on the
+# plateau before it is where the dropout began.
+
+SUPPLY_OFF_V = 1e-3
+
+
+def dropout_times(time, supply):
+    time = finite_vector(time, "time")
+    supply = finite_vector(supply, "supply")
+    if time.size != supply.size or time.size < 2:
+        raise MeasureError("time and supply need the same length and at least two points")
+    plateau = supply >= supply.max() * (1 - 1e-6)
+    off = supply <= SUPPLY_OFF_V
+    if not off.any() or not plateau[: np.flatnonzero(off)[-1]].any():
+        raise MeasureError("the supply never drops out after reaching its plateau")
+    back = np.flatnonzero(off)[-1]
+    drop = np.flatnonzero(plateau[:back])[-1]
+    return float(time[drop]), float(time[back])
+
+
+def check_working_state(time, vout, when, v_op, band=SETTLE_BAND):
+    level = float(np.interp(when, finite_vector(time, "time"), finite_vector(vout, "vout")))
+    if abs(level - v_op) > band * v_op:
+        raise MeasureError(f"the output is {level:.6g} V when the dropout begins, not within {band:.0%} of the"
+                           f" working state {v_op:.6g} V")
+    return level
+
+
 # STABILITY
 
 def unity_crossing(freq, loop_gain):
@@ -334,20 +363,27 @@ def run_reference(folder):
 
 # COMMANDS
 
-def command_settle():
-    folder = work_folder()
-    t0 = start_time(environment_number("SIGNOFF_RAMP"), environment_number("SIGNOFF_VDD"))
-
+def read_oppoint(folder):
     # wrdata gives the op plot's first vector as a scale column, so the output is the second column.
     operating = read_columns(folder / "oppoint.dat", 2)
     if operating.shape[0] != 1:
         raise MeasureError(f"oppoint.dat holds {operating.shape[0]} points, not one")
-    v_op = float(operating[0, 1])
+    return float(operating[0, 1])
 
-    startup = read_columns(folder / "startup.dat", 4)
-    if startup.shape[0] < 2 or not np.array_equal(startup[:, 0], startup[:, 2]):
-        raise MeasureError("startup.dat needs at least two points on one time scale")
-    time, vout, supply = startup[:, 0], startup[:, 1], startup[:, 3]
+
+def read_transient(path):
+    # wrdata repeats the time column before each vector: time, v(vref), time, v(vsrc).
+    data = read_columns(path, 4)
+    if data.shape[0] < 2 or not np.array_equal(data[:, 0], data[:, 2]):
+        raise MeasureError(f"{Path(path).name} needs at least two points on one time scale")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def command_settle():
+    folder = work_folder()
+    t0 = start_time(environment_number("SIGNOFF_RAMP"), environment_number("SIGNOFF_VDD"))
+    v_op = read_oppoint(folder)
+    time, vout, supply = read_transient(folder / "startup.dat")
     check_supply(time, supply, t0)
 
     settle = settle_us(time, vout, t0, v_op)
@@ -368,6 +404,24 @@ def command_startup():
     command_settle()
 
 
+def command_dropout():
+    folder = work_folder()
+    v_op = read_oppoint(folder)
+    time, vout, supply = read_transient(folder / "restart.dat")
+    t_drop, t_back = dropout_times(time, supply)
+    check_working_state(time, vout, t_drop, v_op)
+    t0 = t_back + start_time(environment_number("SIGNOFF_RAMP"), environment_number("SIGNOFF_VDD"))
+    check_supply(time, supply, t0)
+
+    print(f"settle_us = {settle_us(time, vout, t0, v_op):.4f}")
+    print(f"peak_v = {peak_v(time, vout, t0):.5f}")
+
+
+def command_restart():
+    run_reference(work_folder())
+    command_dropout()
+
+
 def command_psrr():
     # wrdata gives frequency, real and imaginary part of v(vref) for a supply source of unit AC magnitude.
     data = read_columns(work_folder() / "psrr.dat", 3)
@@ -376,7 +430,8 @@ def command_psrr():
     print(f"fmin_hz = {at_hz:.6g}")
 
 
-COMMANDS = {"settle": command_settle, "startup": command_startup, "pm": command_pm, "psrr": command_psrr}
+COMMANDS = {"settle": command_settle, "startup": command_startup, "dropout": command_dropout,
+            "restart": command_restart, "pm": command_pm, "psrr": command_psrr}
 
 
 def main(argv):

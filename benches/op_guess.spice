@@ -31,3 +31,10 @@
 .nodeset v(xref.xcore.kc1)={0.25+0.35*(floor(abs(comp)/2)-2*floor(abs(comp)/4))} v(xref.xcore.kc0)={0.25+0.35*(floor(abs(comp)/1)-2*floor(abs(comp)/2))}
 .nodeset v(xref.xcore.ks)={0.6-0.3*max(0, -sgn(comp))} v(xref.xcore.knd)={0.3*max(0, -sgn(comp))}
 .nodeset v(xref.xcore.sign_b)={vdd*(1-max(0, -sgn(comp)))}
+
+* START-UP NODES
+* With khold high the kick's nodes carry no current and float about 0.15 V below the supply on junction leakage,
+* and the reset's RC node sits at the supply. Left at the bank's gate voltage, the kick's nodes stopped Newton at tt.
+.nodeset v(xref.xstartup.g)={vdd-0.15} v(xref.xstartup.kick_r)={vdd-0.15} v(xref.xstartup.rep_low)={vdd-0.15}
+.nodeset v(xref.xstartup.rep_top)={vdd-0.14} v(xref.xstartup.por)={vdd} v(xref.xstartup.porn)=0
+.nodeset v(xref.xstartup.reset_b)={vdd} v(xref.xstartup.kick_on)=0

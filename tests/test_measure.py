@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import (  # noqa: E402
     MeasureError,
     box_tc_ppm,
+    dropout_times,
     nearest_code,
     peak_v,
     settle_us,
@@ -257,6 +258,99 @@ def test_settle_command_bad_files_fail(tmp_path, spoil):
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.startswith("measure settle:")
+
+
+# RESTART AFTER A DROPOUT
+
+DROP_TIME = np.round(np.linspace(0, 160e-6, 1601), 12)
+T_DROP, T_OFF, T_BACK = 60e-6, 61e-6, 63e-6
+T0_BACK = T_BACK + RAMP_S * 1.08 / VDD
+
+
+def dropout_supply(time, off=T_BACK - T_OFF):
+    points = [0, RAMP_S, T_DROP, T_OFF, T_OFF + off, T_OFF + off + RAMP_S, 1.0]
+    return np.interp(time, points, [0, VDD, VDD, 0, 0, VDD, VDD])
+
+
+def dropout_wave(time, v_op, excursions=()):
+    """Working from 20 us, down to a third during the dropout, back at +0.5% from 90 us, with outside samples."""
+    vout = np.where(time <= 20e-6, 0.5 * v_op, v_op)
+    vout = np.where((time > T_DROP) & (time <= 90e-6), v_op / 3, vout)
+    vout = np.where(time > 90e-6, 1.005 * v_op, vout)
+    for when, factor in excursions:
+        vout[np.argmin(abs(time - when))] = factor * v_op
+    return vout
+
+
+def write_dropout(folder, time, vout, vsrc, v_op):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "oppoint.dat").write_text(f" {1.2:.8e}  {v_op:.8e} \n")
+    rows = [f" {t:.8e}  {v:.8e}  {t:.8e}  {s:.8e} " for t, v, s in zip(time, vout, vsrc)]
+    (folder / "restart.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_dropout_times_known_answer():
+    assert dropout_times(DROP_TIME, dropout_supply(DROP_TIME)) == pytest.approx((T_DROP, T_BACK), abs=1e-12)
+    long_off = dropout_supply(DROP_TIME, off=20e-6)
+    assert dropout_times(DROP_TIME, long_off) == pytest.approx((T_DROP, T_OFF + 20e-6), abs=1e-12)
+
+
+@pytest.mark.parametrize("supply", [
+    supply(DROP_TIME),                                         # no dropout
+    np.where(DROP_TIME < 2e-6, 0.0, VDD * np.minimum(DROP_TIME / 1e-4, 1.0)),  # at 0 V only before the ramp
+    dropout_supply(DROP_TIME)[:-1],                            # lengths differ
+])
+def test_dropout_times_fail(supply):
+    with pytest.raises(MeasureError):
+        dropout_times(DROP_TIME, supply)
+
+
+@pytest.mark.parametrize("excursions, settle", [
+    ([], 90.0 - T0_BACK * 1e6),
+    ([(120e-6, 1.015)], 120.0 - T0_BACK * 1e6),
+    ([(120e-6, 1.015), (130e-6, 0.985)], 130.0 - T0_BACK * 1e6),
+    ([(120e-6, 0.985), (130e-6, 1.015)], 130.0 - T0_BACK * 1e6),
+])
+def test_dropout_command_known_answers(tmp_path, excursions, settle):
+    write_dropout(tmp_path, DROP_TIME, dropout_wave(DROP_TIME, 0.6, excursions), dropout_supply(DROP_TIME), 0.6)
+    done = run_measure("dropout", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.2")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["settle_us"] == pytest.approx(settle, abs=1e-3)
+
+
+def test_dropout_command_peak_after_the_return(tmp_path):
+    vout = dropout_wave(DROP_TIME, 0.6, [(10e-6, 1.2), (100e-6, 1.05)])  # the first bump is before the dropout
+    write_dropout(tmp_path, DROP_TIME, vout, dropout_supply(DROP_TIME), 0.6)
+    done = run_measure("dropout", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.2")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["peak_v"] == pytest.approx(0.63, abs=1e-5)
+
+
+@pytest.mark.parametrize("spoil", ["not_working_before", "missing", "columns", "no_dropout", "ramp_mismatch",
+                                   "ends_outside"])
+def test_dropout_command_fails(tmp_path, spoil):
+    vout = dropout_wave(DROP_TIME, 0.6)
+    vsrc = dropout_supply(DROP_TIME)
+    if spoil == "not_working_before":
+        vout = np.where(DROP_TIME <= T_DROP, 0.3, vout)
+    elif spoil == "no_dropout":
+        vsrc = supply(DROP_TIME)
+    elif spoil == "ramp_mismatch":
+        vsrc = np.interp(DROP_TIME, [0, RAMP_S, T_DROP, T_OFF, T_BACK, T_BACK + 3 * RAMP_S, 1.0],
+                         [0, VDD, VDD, 0, 0, VDD, VDD])
+    elif spoil == "ends_outside":
+        vout = np.where(DROP_TIME > 150e-6, 0.64, vout)
+    write_dropout(tmp_path, DROP_TIME, vout, vsrc, 0.6)
+    restart = tmp_path / "restart.dat"
+    if spoil == "missing":
+        restart.unlink()
+    elif spoil == "columns":
+        lines = restart.read_text().splitlines()
+        restart.write_text("\n".join(lines[:700] + [lines[700] + " 1.0"] + lines[701:]))
+    done = run_measure("dropout", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.2")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.startswith("measure dropout:")
 
 
 # PEAK AFTER THE SUPPLY PASSES 1.08 V

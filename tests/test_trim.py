@@ -179,7 +179,7 @@ def test_flat_codes_tie_low_and_temperature_reaches_every_op(tmp_path):
     ports = " ".join(["vdd vss vref"] + [f"ptat_code{bit}" for bit in range(5, -1, -1)]
                      + ["comp_sign"] + [f"comp_code{bit}" for bit in range(3, -1, -1)])
     guessed = ("Rvgp vgp vss 1meg\nRna na vss 1meg\nRnb nb vss 1meg\nRibias ibias vss 1meg\nRkhold khold vss 1meg\n"
-               "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\nXdac vss guessed_dac\n")  # nodes that the op guess names
+               "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\nXdac vss guessed_dac\nXstartup vss guessed_startup\n")  # nodes that the op guess names
     top.write_text(f".subckt hemcurve_ref {ports}\nBout vref vss V = 0.5 + temper*1m\n{guessed}.ends\n")
     done, work = run_trim(tmp_path, top)
     assert done.returncode == 0, done.stderr

@@ -45,3 +45,13 @@ Rinverted0 inverted0 vss 1meg
 Rbuffered0 buffered0 vss 1meg
 Rcell0 cell0 vss 1meg
 .ends
+.subckt guessed_startup vss
+Rg g vss 1meg
+Rkick_r kick_r vss 1meg
+Rrep_low rep_low vss 1meg
+Rrep_top rep_top vss 1meg
+Rpor por vss 1meg
+Rporn porn vss 1meg
+Rreset_b reset_b vss 1meg
+Rkick_on kick_on vss 1meg
+.ends

@@ -686,3 +686,92 @@ Knee code distribution: −10:1 −9:2 −7:3 −6:4 −5:12 −4:12 −3:15 −
 **40 samples at slow and fast.** Not run on the second-release circuit yet: each search takes about twice as long at
 slow and fast as at tt, and the 300-sample run above took the machine time. The first-release runs are in the
 section "Mismatch runs of the trim search".
+
+## Start-up and restarts
+
+Figures in this section come from the extracted hc_core with the other blocks as schematics ("BENCH at C" is
+`signoff sim signoff/hemcurve.toml BENCH --corner C`, 1 µs ramp unless a line says otherwise). The crossing ss,
+1.08 V, 110 C with wcs passives and HBTs is `ss_hot_low` of signoff/crossings.toml. The restart bench
+(benches/restart.spice, row restart_settle) starts the part from all nodes at zero, lets it run to 80 µs, drops the
+source to 0 V in 1 µs, holds it there for toff and brings it back on the 1 µs ramp. It measures from the return
+through 1.08 V, against the working state of the reference op, and fails a run whose output is not within 1% of
+that state when the dropout begins.
+
+### What held the landed start-up back
+
+The landed circuit settled in 46.2 µs at slow, 60.9 µs at ss_hot_low and, after a 2 µs dropout, in 63.1 µs at
+slow. Node voltages from the same runs, read out of the transient:
+
+| Run | Time | khold | vgp | na | pt | vref |
+|---|---|---|---|---|---|---|
+| startup at slow | 1 µs | 0.507 V | 1.033 V | 0.015 V | 1.072 V | 0.003 V |
+| | 10 µs | 0.138 V | 0.597 V | 0.137 V | 1.071 V | 0.029 V |
+| | 20 µs | 0.121 V | 0.515 V | 0.619 V | 1.043 V | 0.286 V |
+| | 30 µs | 0.243 V | 0.483 V | 0.644 V | 0.731 V | 0.491 V |
+| startup at ss_hot_low | 10 µs | 0.360 V | 0.694 V | 0.107 V | 1.075 V | 0.029 V |
+| | 30 µs | 0.350 V | 0.586 V | 0.421 V | 1.024 V | 0.241 V |
+| | 40 µs | 1.046 V | 0.528 V | 0.466 V | 0.787 V | 0.410 V |
+| restart at slow, toff 2 µs (back at 84 µs) | 83 µs | 0.004 V | −0.352 V | 0.026 V | −0.355 V | 0.094 V |
+| | 84 µs | 1.015 V | 0.693 V | 0.042 V | 0.723 V | 0.091 V |
+| | 100 µs | 0.612 V | 0.691 V | 0.031 V | 0.783 V | 0.024 V |
+| | 115 µs | 0.145 V | 0.552 V | 0.433 V | 0.803 V | 0.153 V |
+
+Working values: vgp 0.484 V at slow and 0.519 V at ss_hot_low.
+
+- **khold.** The ramp couples khold up to about 0.5 V through the sense's drain junction, and only the leak copy
+  (a few nA at 1.08 V) pulls it down, so the kick starts several microseconds late.
+- **The kick and its clamp.** The clamp stack of three diodes at the leak current has about −3 mV/K, against a
+  working bank gate voltage that moves by about −0.3 mV/K. At slow the stack needs more than the supply and the
+  2 µm kick, unclamped but near its threshold, takes 20 µs to bring vgp down. At ss_hot_low the clamp holds khold
+  at 0.35 V, so the kick stops near vgp = 0.69 V and the amplifier brings vgp the rest of the way (40 µs).
+- **The bank's approach.** Once the kick fades, vgp moves only at the amplifier's 0.5 µA into about 30 pF of bank
+  gate, and less while na and nb are still settling.
+- **vref.** R3 with 25 pF gives τ = 5.5 µs at slow, so even a bank current that stepped to its working value would
+  need about 25 µs to bring vref within 1%.
+- **Restart.** During the dropout vgp and pt follow the supply down and stop at about −0.35 V, so they return with
+  their gates about 0.36 V below the supply. The sense on pt then reads tens of nA that Qt does not carry, khold
+  rises to the supply and the kick stays off until pt creeps up through the DAC's 30 pF (about 20 µs).
+
+### Attempts
+
+startup at slow, tt and fast and at ss_hot_low, 1 µs ramp; restart at slow (toff 2 µs / 20 µs). A peak is given
+where it passed 0.61 V.
+
+| Attempt | Change | slow | ss_hot_low | tt | fast | restart at slow |
+|---|---|---|---|---|---|---|
+| landed | | 46.2 µs | 60.9 µs | 33.1 µs | 32.9 µs | 63.1 / 54.9 µs |
+| 1 | reset: pt to the supply and khold to vss for about 1 µs after a fast rise | 40.2 µs | 52.9 µs | 29.2 µs | 30.6 µs | 35.0 / 37.7 µs |
+| 2 | clamp NMOS diode 8 µm long | 39.5 µs | 50.5 µs | 27.0 µs | 27.3 µs | |
+| 3 | kick 8 µm wide | 12.3 µs | 37.6 µs | 27.0 µs, 0.790 V | 21.1 µs | |
+| 4 | 0.5 pF on khold in place of its reset | 18.9 µs | 31.7 µs | 27.8 µs, 0.813 V | 24.2 µs, 0.795 V | 33.0 / 22.1 µs |
+| 5 | kick 4 µm | 31.4 µs | 39.4 µs | 22.8 µs, 0.666 V | 17.9 µs | |
+| 6 | kick 8 µm, clamp diode 2 µm | 22.6 µs | 35.5 µs | 26.1 µs, 0.745 V | 20.2 µs, 0.660 V | |
+| 7 | kick 4 µm, clamp diode 2 µm, 0.2 pF on khold | 38.5 µs | 49.6 µs | 26.3 µs | 26.3 µs | |
+| 8 | replica kick, Rrep 660 µm, Rkick straight to vgp | 66.1 µs | 50.3 µs | 41.3 µs | 26.9 µs | |
+| 9 | Rrep 370 µm | 34.1 µs | 35.7 µs | 23.9 µs | 19.3 µs, 0.619 V | 30.8 / 33.5 µs |
+| 10 | Rkick 50 kΩ | 29.3 µs | 30.1 µs | 13.5 µs | 22.1 µs, 0.673 V | |
+| 11 | Rrep 370 µm, a switch between vgp and Rkick | 41.4 µs | 38.0 µs | 28.0 µs | 19.0 µs, 0.617 V | |
+| 12 | Rrep 300 µm | 36.5 µs | | 18.1 µs | 23.6 µs, 0.696 V | |
+| 13 | Rrep 350 µm | 40.0 µs | 37.0 µs | 26.7 µs | 20.9 µs, 0.637 V | |
+| 14 | Rrep 360 µm, the switch's well on kick_r (kept) | 40.7 µs | 37.5 µs | 27.3 µs | 20.4 µs, 0.629 V | 37.8 / 40.2 µs |
+
+- The clamped kick (attempts 2 to 7) could not be tuned: a kick strong enough for ss_hot_low overshot at tt, because
+  the clamp tracks neither the bank's threshold nor its temperature. With the khold reset in place, the reset also
+  overrode the clamp for a microsecond and let the wide kick pull vgp below its working value at tt.
+- The replica kick (attempt 8 on) pulls vgp through Rkick towards a node where four bank units at the bank's W/L
+  carry the current of an rppd resistor, so the bank comes up near its working current at every corner. The
+  replica's current follows the supply (about ±20% over 1.08 to 1.32 V), and Rkick leaves the amplifier 50 mV of
+  authority once the HBTs conduct. Rrep trades slow against the overshoot at fast, which rules Rkick below 100 kΩ
+  out (attempt 10).
+- **Supply rejection lost through the replica.** With Rkick wired straight to vgp (attempt 9), the replica's
+  capacitance to ground hung on vgp and psrr_min at fast fell from 41.0 to 38.9 dB (psrr at fast). A thin-oxide
+  switch between vgp and Rkick, opened by khold, isolates it: 41.96 / 41.80 / 41.26 dB at tt, slow and fast.
+- **Forward-biased well.** Once khold opens the switch, kick_r floats up to about 1.05 V at fast while vgp sits at
+  0.84 V, so a well on vgp would forward-bias the switch's drain junction into vgp. The well sits on kick_r.
+- **Working-state op.** The new nodes had no guess, and the reference op at the crossings ss_cold_high and
+  ss_bcs_cold_low fell back to the transient op and a dead output (the start-up post failed there). Guesses for
+  the start-up's nodes in benches/op_guess.spice cure it.
+
+The kept circuit meets both rows with 9 µs of margin at every corner and crossing that was run, but misses the aim
+of 40 µs at slow by 0.7 µs (start-up) and 0.2 µs (restart after 20 µs off). What is left there is vref's own
+settling (τ = 5.5 µs) after the core's nodes settle at about 15 µs.
