@@ -753,7 +753,8 @@ where it passed 0.61 V.
 | 11 | Rrep 370 µm, a switch between vgp and Rkick | 41.4 µs | 38.0 µs | 28.0 µs | 19.0 µs, 0.617 V | |
 | 12 | Rrep 300 µm | 36.5 µs | | 18.1 µs | 23.6 µs, 0.696 V | |
 | 13 | Rrep 350 µm | 40.0 µs | 37.0 µs | 26.7 µs | 20.9 µs, 0.637 V | |
-| 14 | Rrep 360 µm, the switch's well on kick_r (kept) | 40.7 µs | 37.5 µs | 27.3 µs | 20.4 µs, 0.629 V | 37.8 / 40.2 µs |
+| 14 | Rrep 360 µm, the switch's well on kick_r | 40.7 µs | 37.5 µs | 27.3 µs | 20.4 µs, 0.629 V | 37.8 / 40.2 µs |
+| 15 | rppd in place of rhigh for Rkick and the reset's resistor, wire loads on the new nodes (kept) | 37.9 µs | 36.7 µs | 25.6 µs | 18.9 µs, 0.613 V | 35.5 / 37.5 µs |
 
 - The clamped kick (attempts 2 to 7) could not be tuned: a kick strong enough for ss_hot_low overshot at tt, because
   the clamp tracks neither the bank's threshold nor its temperature. With the khold reset in place, the reset also
@@ -769,9 +770,21 @@ where it passed 0.61 V.
 - **Forward-biased well.** Once khold opens the switch, kick_r floats up to about 1.05 V at fast while vgp sits at
   0.84 V, so a well on vgp would forward-bias the switch's drain junction into vgp. The well sits on kick_r.
 - **Working-state op.** The new nodes had no guess, and the reference op at the crossings ss_cold_high and
-  ss_bcs_cold_low fell back to the transient op and a dead output (the start-up post failed there). Guesses for
-  the start-up's nodes in benches/op_guess.spice cure it.
+  ss_bcs_cold_low fell back to the transient op and a dead output (the start-up post failed there). Once khold is
+  high the kick's nodes carry no current and float about 0.15 V below the supply; guessed at the bank's gate
+  voltage they still stopped Newton at tt (a lone op of the trim deck fell back to the transient op, 31 s, dead
+  output). Guesses at the supply less 0.15 V converge in 1.5 s.
+- **rhigh and Newton.** With the reset's 0.5 MΩ in rhigh, the same op failed Newton, gmin and source stepping from
+  the guess, where the landed circuit converged in 1.7 s. The same resistor in rppd converged. Both resistors of
+  the block are rppd.
 
-The kept circuit meets both rows with 9 µs of margin at every corner and crossing that was run, but misses the aim
-of 40 µs at slow by 0.7 µs (start-up) and 0.2 µs (restart after 20 µs off). What is left there is vref's own
-settling (τ = 5.5 µs) after the core's nodes settle at about 15 µs.
+Remaining restart and start-up times are set by vref's own settling (τ = 5.5 µs at slow) once the core's nodes have
+settled, at about 12 to 15 µs.
+
+Rows on the kept circuit (attempt 15, startup and restart at tt, slow and fast, startup at ss_hot_low):
+
+| Row | tt | slow | fast | ss_hot_low |
+|---|---|---|---|---|
+| startup_settle, 1 µs ramp | 25.6 µs | 37.9 µs | 18.9 µs | 36.7 µs |
+| startup_peak, 1 µs ramp | 0.6007 V | 0.6046 V | 0.6129 V | 0.6084 V |
+| restart_settle, 2 / 20 µs off | 23.2 / 25.5 µs | 35.5 / 37.5 µs | 15.6 / 18.3 µs | |
