@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,6 +39,8 @@ CORNER_SECTIONS = {
     "ff": {"MOSlv": "mos_ff", "MOShv": "mos_ff", "RES": "res_bcs", "CAP": "cap_bcs", "HBT": "hbt_bcs", "DIO": "dio_ff"},
 }
 CORNER_VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+GUESS_PROCESS = {"tt": 0, "ss": -1, "ff": 1, "sf": 0, "fs": 0}  # guess_process of op_guess.spice
+MOS_CORNER = re.compile(r"(?im)^\s*\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+?)(?:_mismatch|_stat)?\s*$")
 
 
 class TrimError(RuntimeError):
@@ -45,6 +48,18 @@ class TrimError(RuntimeError):
 
 
 # DECK
+
+def header_process(text):
+    """guess_process for the MOS corner that a model header loads; 0 where it loads none, as the test stand-ins."""
+    sections = set(MOS_CORNER.findall(text))
+    if len(sections) > 1:
+        raise TrimError(f"the model header loads MOS corners {', '.join(f'mos_{name}' for name in sorted(sections))}")
+    if sections and sections <= set(GUESS_PROCESS):
+        return GUESS_PROCESS[sections.pop()]
+    if sections:
+        raise TrimError(f"the model header loads the unknown MOS corner mos_{sections.pop()}")
+    return 0
+
 
 def code_list(codes):
     return " ".join(str(code) for code in codes)
@@ -115,7 +130,7 @@ def read_two_sided(folder, stem="sweep"):
     return np.concatenate([cold[:0:-1], hot])
 
 
-def trim_deck(header, netlist, top, harness, vdd):
+def trim_deck(header, netlist, top, harness, vdd, process=0):
     ptat = len(PTAT_CODES)
     comp = len(COMP_CODES)
     points = len(SWEEP_TEMPS_C)
@@ -127,6 +142,7 @@ def trim_deck(header, netlist, top, harness, vdd):
         f'.include "{harness}"',
         f'.include "{OP_GUESS}"',
         f".param vdd={vdd}",
+        f".param guess_process={process}",
         "* With the default tolerances an op drifted by up to 30 uV with the path it was reached by.",
         OP_TOLERANCES,
         "",
@@ -191,7 +207,7 @@ def trim_deck(header, netlist, top, harness, vdd):
     return "\n".join(lines) + "\n"
 
 
-def curve_deck(header, netlist, top, harness, vdd, ptat, comp):
+def curve_deck(header, netlist, top, harness, vdd, ptat, comp, process=0):
     """The 0 to 110 C sweep alone, at fixed codes."""
     lines = [
         "* hemcurve-ref curve at fixed codes",
@@ -201,6 +217,7 @@ def curve_deck(header, netlist, top, harness, vdd, ptat, comp):
         f'.include "{harness}"',
         f'.include "{OP_GUESS}"',
         f".param vdd={vdd}",
+        f".param guess_process={process}",
         OP_TOLERANCES,
         "",
         ".control",
@@ -299,6 +316,13 @@ def evaluate(folder):
     }
 
 
+def read_header(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read the model header {path}: {error.strerror}") from None
+
+
 def write_curve(path, temps, volts):
     lines = ["temp_c,vref_v"] + [f"{temp:g},{volt:.9f}" for temp, volt in zip(temps, volts)]
     path.write_text("\n".join(lines) + "\n")
@@ -311,7 +335,7 @@ def trim(folder, header, netlist, top, vdd):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "trim.sp").write_text(trim_deck(Path(header).resolve(), Path(netlist).resolve(),
-                                              Path(top).resolve(), HARNESS, vdd))
+                                              Path(top).resolve(), HARNESS, vdd, header_process(read_header(header))))
     run_ngspice(folder)
 
     result = evaluate(folder)
@@ -328,8 +352,8 @@ def curve(folder, header, netlist, top, vdd, codes):
     for name in ["sweep_hot.dat", "sweep_cold.dat", "curve.csv"]:
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    (folder / "curve.sp").write_text(curve_deck(Path(header).resolve(), Path(netlist).resolve(),
-                                                Path(top).resolve(), HARNESS, vdd, ptat, comp))
+    (folder / "curve.sp").write_text(curve_deck(Path(header).resolve(), Path(netlist).resolve(), Path(top).resolve(),
+                                                HARNESS, vdd, ptat, comp, header_process(read_header(header))))
     run_ngspice(folder, "curve.sp")
 
     sweep_vref = read_two_sided(folder)

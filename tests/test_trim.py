@@ -179,7 +179,8 @@ def test_flat_codes_tie_low_and_temperature_reaches_every_op(tmp_path):
     ports = " ".join(["vdd vss vref"] + [f"ptat_code{bit}" for bit in range(5, -1, -1)]
                      + ["comp_sign"] + [f"comp_code{bit}" for bit in range(3, -1, -1)])
     guessed = ("Rvgp vgp vss 1meg\nRna na vss 1meg\nRnb nb vss 1meg\nRibias ibias vss 1meg\nRkhold khold vss 1meg\n"
-               "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\nXdac vss guessed_dac\n")  # nodes that the op guess names
+               "Rpt pt vss 1meg\nXcore vss guessed_core\nXamp vss guessed_amp\nXdac vss guessed_dac\n"
+               "Xstartup vss guessed_startup\n")  # nodes that the op guess names
     top.write_text(f".subckt hemcurve_ref {ports}\nBout vref vss V = 0.5 + temper*1m\n{guessed}.ends\n")
     done, work = run_trim(tmp_path, top)
     assert done.returncode == 0, done.stderr
@@ -381,6 +382,50 @@ def test_corner_header(corner, sections):
         path = Path(line.split()[1])
         if path.exists():
             assert re.search(rf"(?im)^\.lib\s+{line.split()[2]}\s*$", path.read_text())
+
+
+
+# GUESS AT THE MODEL CORNER
+
+@pytest.mark.parametrize("corner, process", [("tt", 0), ("ss", -1), ("ff", 1)])
+def test_the_guess_follows_the_corner_header(corner, process):
+    assert trim.header_process(trim.corner_header(corner)) == process
+
+
+@pytest.mark.parametrize("line, process", [
+    (".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch", -1),
+    (".LIB cornerMOSlv.lib mos_ff_stat", 1),
+    (".lib /kit/models/cornerMOSlv.lib mos_sf", 0),
+    ("* .lib cornerMOSlv.lib mos_ss", 0),
+    (".lib /kit/models/cornerMOShv.lib mos_ss", 0),
+])
+def test_the_guess_reads_the_thin_oxide_corner(line, process):
+    assert trim.header_process(f".include stand_in.spice\n{line}\n") == process
+
+
+def test_a_header_without_a_mos_corner_gets_the_typical_guess():
+    assert trim.header_process((CASES / "stand_in_models.spice").read_text()) == 0
+
+
+@pytest.mark.parametrize("text, says", [
+    (".lib a/cornerMOSlv.lib mos_ss\n.lib a/cornerMOSlv.lib mos_ff\n", "mos_ff, mos_ss"),
+    (".lib a/cornerMOSlv.lib mos_xx\n", "unknown MOS corner mos_xx"),
+])
+def test_a_garbled_header_fails(text, says):
+    with pytest.raises(trim.TrimError, match=says):
+        trim.header_process(text)
+
+
+def test_the_deck_sets_the_guess_after_the_supply():
+    lines = trim.trim_deck(Path("/h"), Path("/n"), Path("/t"), Path("/harness"), 1.08, -1).splitlines()
+    assert lines.index(".param guess_process=-1") == lines.index(".param vdd=1.08") + 1
+    curve = trim.curve_deck(Path("/h"), Path("/n"), Path("/t"), Path("/harness"), 1.32, 36, 6, 1).splitlines()
+    assert ".param guess_process=1" in curve
+
+
+def test_an_unreadable_header_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="cannot read the model header"):
+        trim.read_header(tmp_path / "missing.spice")
 
 
 # RETRIED OPERATING POINTS

@@ -45,3 +45,7 @@ Rinverted0 inverted0 vss 1meg
 Rbuffered0 buffered0 vss 1meg
 Rcell0 cell0 vss 1meg
 .ends
+.subckt guessed_startup vss
+Rclamp1 clamp1 vss 1meg
+Rclamp2 clamp2 vss 1meg
+.ends

@@ -25,4 +25,5 @@ Rpt pt vss 1meg
 Xcore vss guessed_core
 Xamp vss guessed_amp
 Xdac vss guessed_dac
+Xstartup vss guessed_startup
 .ends
