@@ -57,10 +57,25 @@ trim: venv
 	$(PYTHON) benches/trim.py --corner $(CORNER)
 	$(PYTHON) scripts/plot_curve.py build/trim/$(CORNER)/curve.csv build/trim/$(CORNER)/curve.png
 
-# The main job from a clean clone of the last commit, with its own environment, as a new user runs it.
+# The main job from a clean clone of the last commit, with its own environment, as a new user runs it. The clone's
+# environment is built once, then the three corners run side by side, and each log is printed once its run ends.
+FRESH_CORNERS := tt ss ff
+
 fresh-trim:
 	rm -rf build/fresh && git clone -q . build/fresh
-	$(MAKE) -C build/fresh trim PYTHON=build/venv/bin/python3
+	$(MAKE) -C build/fresh venv PYTHON=build/venv/bin/python3
+	@status=0; for corner in $(FRESH_CORNERS); do \
+	  ( start=$$(date +%s); \
+	    $(MAKE) -C build/fresh --no-print-directory trim CORNER=$$corner PYTHON=build/venv/bin/python3 \
+	      > build/fresh/build/trim-$$corner.log 2>&1; rc=$$?; \
+	    echo "fresh-trim: CORNER=$$corner exit $$rc after $$(( $$(date +%s) - start )) s" >> build/fresh/build/trim-$$corner.log; \
+	    exit $$rc ) & \
+	  eval "pid_$$corner=$$!"; \
+	done; \
+	for corner in $(FRESH_CORNERS); do \
+	  eval "wait \$$pid_$$corner" || status=1; \
+	  echo "== make trim CORNER=$$corner"; cat build/fresh/build/trim-$$corner.log; \
+	done; exit $$status
 
 # 300 MISMATCH SAMPLES OF THE TRIM SEARCH, TT (VIEW=--schematic for the schematic core)
 trim-mismatch:
