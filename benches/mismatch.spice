@@ -3,17 +3,24 @@ hemcurve-ref output before trim, mid codes
 .include harness.spice
 .include op_guess.spice
 
-* The op starts from op_guess's 25 C guess. Where Newton, gmin and source stepping all fail from it, ngspice falls
-* back to a transient op that holds the supply at the time-0 value of its ramp, 0 V, and prints a dead output: one
-* sample in 40 at slow, 1.08 V and 0 C did so. The supply ramp is therefore replaced by a flat supply, and a dead or
-* wild output is tried again from guesses at 0 C and 100 C. A sample that no guess brings to the working state
-* fails the run rather than entering the statistic.
+* The kit's thin-oxide scale names the MOS corner of the run: 1.04 at ss, 1 at tt and 0.96 at ff.
+.param guess_process={(1-sg13g2_lv_pmos_toxo)/0.04}
+
+* The op starts from op_guess's guess at the run's own temperature and corner. From the 25 C guess at slow, 1.08 V
+* and 0 C, gmin stepping met a singular matrix in three samples of 40, and ngspice fell back to a transient op that
+* ends an unsettled 10 us transient, which need not be a DC solution. That fallback is switched off, so a sample
+* whose op fails voids the run instead. The supply ramp is replaced by a flat supply, and a dead or wild output, a
+* converged zero-current state, is tried again from guesses at 25 C and 100 C. A sample that no guess brings to the
+* working state fails the run rather than entering the statistic.
 .control
+optran 1 1 1 0 10u 0
 let supply_v = @vsupply[dc]
+alterparam guess_temp = $temp
+reset
 alter @vsupply[pwl] = [ 0 $&supply_v 1 $&supply_v ]
 op
 let vout_v = v(vref)
-foreach guess 0 100
+foreach guess 25 100
   if vout_v < 0.5 or vout_v > 0.7
     echo "retried the op from a guess at $guess C, vref was $&vout_v"
     alterparam guess_temp = $guess

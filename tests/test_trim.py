@@ -226,6 +226,78 @@ echo "set_again $&v(t)"
     assert float(found["set_again"]) == pytest.approx(100)
 
 
+
+# NGSPICE BEHAVIOUR THAT THE MISMATCH BENCH AND THE GUESS RELY ON
+
+def run_deck(tmp_path, text):
+    deck = tmp_path / "probe.sp"
+    deck.write_text(text)
+    (tmp_path / "home").mkdir(exist_ok=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": os.environ["PATH"], "HOME": str(tmp_path / "home")})
+    return done.stdout + done.stderr
+
+
+SINGULAR = """* no DC path at node a
+.param drive=1
+I1 0 a {drive}
+C1 a 0 1n
+Rb b 0 1k
+Vb b 0 1
+.control
+%s
+alterparam drive = 2
+reset
+op
+.endc
+.end
+"""
+
+
+def test_the_transient_fallback_runs_by_default(tmp_path):
+    log = run_deck(tmp_path, SINGULAR % "")
+    assert "source stepping failed" in log and "Transient op started" in log
+
+
+def test_the_transient_fallback_stays_off_across_reset(tmp_path):
+    log = run_deck(tmp_path, SINGULAR % "optran 1 1 1 0 10u 0")
+    assert "source stepping failed" in log and "Transient op" not in log
+    assert "could not be simulated" in log
+
+
+def test_the_deck_temperature_reaches_the_control_script(tmp_path):
+    log = run_deck(tmp_path, "* temp variable\n.temp 0\nR1 a 0 1k\nV1 a 0 1\n.control\necho \"deck_temp $temp\"\n.endc\n.end\n")
+    assert re.search(r"(?m)^deck_temp 0$", log)
+
+
+def test_the_mismatch_bench_guesses_at_its_own_corner_without_the_fallback():
+    lines = [line.strip() for line in (ROOT / "benches" / "mismatch.spice").read_text().splitlines()]
+    first_op = lines.index("op")
+    assert lines.index("optran 1 1 1 0 10u 0") < first_op
+    assert lines.index("alterparam guess_temp = $temp") < lines.index("reset") < first_op
+    assert lines.index(".param guess_process={(1-sg13g2_lv_pmos_toxo)/0.04}") > lines.index(".include op_guess.spice")
+
+
+@pytest.mark.parametrize("value, error", [("0.3", False), ("{level}", True)])
+def test_a_nodeset_on_a_missing_node(tmp_path, value, error):
+    log = run_deck(tmp_path, f"""* nodeset on a node that the netlist lacks
+.param level=0.3
+.subckt cell a
+R1 a 0 1k
+.ends
+V1 a 0 1
+X1 a cell
+.nodeset v(x1.missing)={value}
+.control
+op
+echo "done $&v(a)"
+.endc
+.end
+""")
+    assert "Nodeset on non-existent node - x1.missing" in log
+    assert bool(re.search(r"(?m)^\s*Error: \.nodeset syntax error", log)) == error
+
+
 # FAILURES
 
 def test_ngspice_error_fails(tmp_path):
