@@ -53,11 +53,11 @@ KNEE_ITERATIONS = 60
 
 # START-UP, FROM THE STARTUP BENCH, NOT MEASURED HERE
 # `signoff sim signoff/hemcurve.toml startup --corner tt` on the extracted core: on the 1 ms ramp the output passes
-# half its value with the supply at 0.919 V (nodes.dat of that run), and on the 1 us ramp it settles into 1% in
-# 33.05 us, which a first-order relaxation does in ln(100) TAU_START. The model has no overshoot, nor has the circuit
-# since the kick clamp (0.6007 V at most on either ramp). The agreement row judges the settled output only.
-VDD_START = 0.919
-TAU_START = 33.05e-6 / math.log(100)
+# half its value with the supply at 0.756 V (nodes.dat of that run), and on the 1 us ramp it settles into 1% in
+# 25.95 us, which a first-order relaxation does in ln(100) TAU_START. The model has no overshoot, nor has the circuit
+# at tt (0.6007 V at most on either ramp). The agreement row judges the settled output only.
+VDD_START = 0.756
+TAU_START = 25.95e-6 / math.log(100)
 
 PARAMETERS = ["RU25", "RTC1", "RTC2", "N_R0", "N_R1B", "N_R3", "VG0", "VBE25", "ETA", "NF", "TNF", "DENSITY",
               "DVBE_E0", "DVBE_E1", "DVBE_LEAK", "EA_LEAK", "K_BASE", "K_OUT", "K_PT", "IPT_LEAK", "K_LSB", "K_QK",

@@ -57,8 +57,6 @@
 .nodeset v(xref.xcore.kc0)={(floor(abs(comp)/1)-2*floor(abs(comp)/2))*((1-max(0, -sgn(comp)))*(0.6007+(ptat-32)*0.885e-3)+max(0, -sgn(comp))*(0.3395-0.17e-3*(guess_temp-25)+0.003*abs(comp)))+(1-floor(abs(comp)/1)+2*floor(abs(comp)/2))*(0.2374+0.623e-3*(guess_temp-25)-5.35e-6*(guess_temp-25)**2+0.124*(vdd-1.2)-0.0053*guess_process-0.29e-3*guess_process*(guess_temp-25))}
 
 * START-UP NODES
-* With khold high the kick's nodes carry no current and float about 0.15 V below the supply on junction leakage,
-* and the reset's RC node sits at the supply. Left at the bank's gate voltage, the kick's nodes stopped Newton at tt.
-.nodeset v(xref.xstartup.g)={vdd-0.15} v(xref.xstartup.kick_r)={vdd-0.15} v(xref.xstartup.rep_low)={vdd-0.15}
-.nodeset v(xref.xstartup.rep_top)={vdd-0.14} v(xref.xstartup.por)={vdd} v(xref.xstartup.porn)=0
-.nodeset v(xref.xstartup.reset_b)={vdd} v(xref.xstartup.kick_on)=0
+* Once khold is high Mtie holds the kick's nodes at vss, and the reset's RC node sits at the supply.
+.nodeset v(xref.xstartup.g)=0 v(xref.xstartup.kick_r)=0 v(xref.xstartup.rep_low)=0 v(xref.xstartup.rep_top)=0
+.nodeset v(xref.xstartup.por)={vdd} v(xref.xstartup.porn)=0 v(xref.xstartup.reset_b)={vdd} v(xref.xstartup.kick_on)=0

@@ -38,8 +38,8 @@ module hemcurve_ref #(
   // SUPPLY AND START-UP
   parameter real DVREF_DVDD = -0.000202664, // V/V at DC
   parameter real VDD_NOM = 1.2,         // supply of the block runs (V)
-  parameter real VDD_START = 0.919,     // output held at 0 V below this supply (V)
-  parameter real TAU_START = 7.17672e-06     // first-order settling once above it (s)
+  parameter real VDD_START = 0.756,     // output held at 0 V below this supply (V)
+  parameter real TAU_START = 5.63497e-06     // first-order settling once above it (s)
 ) (
   input  real        vdd,
   input  real        temp_c,

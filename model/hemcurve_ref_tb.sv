@@ -3,8 +3,8 @@ module hemcurve_ref_tb;
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam real TAU_START = 7.17672e-6; // model defaults (s, V)
-  localparam real VDD_START = 0.919;
+  localparam real TAU_START = 5.63497e-6; // model defaults (s, V)
+  localparam real VDD_START = 0.756;
 
   real        vdd = 0.0;
   real        temp_c = 25.0;
@@ -36,7 +36,7 @@ module hemcurve_ref_tb;
 
   initial begin
     // SUPPLY RAMP
-    // 0 to 1.2 V in 12 us, sampled every 10 ns, crossing VDD_START at 9.19 us.
+    // 0 to 1.2 V in 12 us, sampled every 10 ns, crossing VDD_START at 7.56 us.
     crossed = -1.0;
     settled_at = -1.0;
     repeat (1200) begin

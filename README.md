@@ -58,7 +58,8 @@ signoff/hemcurve.toml and not in the lock.
 | 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.27 mV | 0.15 mV | 0.29 mV | trim (slow and fast at the corner supply), extracted core |
 | Trim codes (ptat_code, signed knee code) | | 31, +1 | 26, −3 | 36, +6 | trim (slow and fast at the corner supply), extracted core |
 | Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 6.89 ppm/C | 5.48 ppm/C | 10.93 ppm/C | trim (slow and fast at the corner supply), extracted core |
-| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 33.1 / 0 µs | 46.2 / 0 µs | 32.9 / 0 µs | startup, extracted core |
+| Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 26.0 / 0 µs | 38.4 / 0 µs | 18.5 / 0 µs | startup, extracted core |
+| Restart after the supply is off for 2 / 20 µs, 1 µs return ramp (restart_settle, own) | ≤ 50 µs | 23.6 / 25.9 µs | 35.9 / 38.0 µs | 15.3 / 17.9 µs | restart, extracted core |
 | Highest vref after the supply passes 1.08 V, both ramps (startup_peak, own) | ≤ 0.66 V | 0.6007 V | 0.6046 V | 0.5970 V | startup, extracted core |
 | Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 73.2° | 71.1° | 78.9° | stability, extracted core |
 | DC supply rejection (psrr_dc) | ≥ 40 dB | 74.3 dB | 74.0 dB | 48.2 dB | psrr, extracted core |
@@ -80,6 +81,12 @@ signoff/hemcurve.toml and not in the lock.
 | Unit counts (`make unit-count`) | every string and group equal to the schematic |
 | core_dvbe, ΔVBE/VT of Q1 against Q2 at forced currents (3.19 to 3.28) | 3.226 to 3.258 over the three corners, extracted |
 | Layout faults | R0 unit bridged caught by lvs, R1b unit bridged caught by the unit count |
+
+The start-up senses real HBT current and, until it flows, pulls the bank gate through 100 kΩ towards a replica of
+the bank's unit device that carries a resistor's current, so the bank comes up near its working current at every
+corner. A reset pulse after a fast supply rise clears the charge that a dropout leaves on the DAC's gate, which
+would otherwise read as HBT current. At the crossing ss, 1.08 V, 110 C (wcs) the 1 µs ramp settles in 37.2 µs
+(startup at ss_hot_low, signoff/crossings.toml, extracted core).
 
 The fast corner misses the stretch row (10 ppm/C), which gates nothing, by 0.9 ppm/C. A part trimmed at its
 corner's supply and run at the other two keeps its 25 C output within 0.12 mV from 1.08 to 1.32 V (doc/design_notes.md,
@@ -118,7 +125,7 @@ testbench (`make model-test`), draws the core (`make gds`), runs the project's o
 |---|---|---|
 | signoff/hemcurve.toml | models | every row of the specification, with the extracted hc_core and the other blocks as schematics; two circuit faults (an output unit on nb, the PTAT DAC's bit weights reversed) |
 | signoff/hc_core.toml | analog | DRC, LVS and extraction of the drawn core, one row on the core alone (core_dvbe), two layout faults |
-| signoff/crossings.toml | models | the start-up row at two corner crossings where the bench once failed |
+| signoff/crossings.toml | models | the start-up row at three corner crossings where the bench once failed (ss at 1.32 V and 0 C; ss at 1.08 V and 110 C with wcs passives; ss at 1.08 V and 0 C with bcs passives) |
 
 The real-number model runs in Icarus. `make model-test` runs its self-checking testbench and a 0 to 110 C sweep
 from a parameter file. The model bench (benches/model.py, bench `model` of signoff/hemcurve.toml) simulates the

@@ -143,7 +143,7 @@ vdd and temp_c are real inputs (V, C), vref a real output (V). The model holds t
 ΔVBE from the kit's nf and tnf with a line and a junction-leakage term, the rppd unit's temperature law and the
 resistor and mirror ratios), the PTAT DAC, the knee as the smooth form of max(0, K_QK IP − K_SRC I) scaled by
 comp_code and added or, with comp_sign high, taken out (K_NEG times as much), the DC supply step, and the power-up:
-vref is 0 V below VDD_START (0.919 V), then relaxes to its value with TAU_START (7.18 µs), both from the startup
+vref is 0 V below VDD_START (0.756 V), then relaxes to its value with TAU_START (5.64 µs), both from the startup
 bench at tt; the circuit, like the model, does not overshoot. An X or Z on a code
 bit, temp_c outside 0 to 110 C, or vdd below 0, above 1.32 V or NaN sets flag and makes vref NaN.
 

@@ -754,7 +754,9 @@ where it passed 0.61 V.
 | 12 | Rrep 300 µm | 36.5 µs | | 18.1 µs | 23.6 µs, 0.696 V | |
 | 13 | Rrep 350 µm | 40.0 µs | 37.0 µs | 26.7 µs | 20.9 µs, 0.637 V | |
 | 14 | Rrep 360 µm, the switch's well on kick_r | 40.7 µs | 37.5 µs | 27.3 µs | 20.4 µs, 0.629 V | 37.8 / 40.2 µs |
-| 15 | rppd in place of rhigh for Rkick and the reset's resistor, wire loads on the new nodes (kept) | 37.9 µs | 36.7 µs | 25.6 µs | 18.9 µs, 0.613 V | 35.5 / 37.5 µs |
+| 15 | rppd in place of rhigh for Rkick and the reset's resistor, wire loads on the new nodes | 37.9 µs | 36.7 µs | 25.6 µs | 18.9 µs, 0.613 V | 35.5 / 37.5 µs |
+| 16 | Mtie (0.5 µm × 1 µm) holds the kick's nodes at vss once khold is high, switch well back on vgp | 37.9 µs | 36.8 µs | 25.6 µs | 21.5 µs, 0.635 V | 35.5 / 37.5 µs |
+| 17 | Mtie 0.15 µm × 10 µm, switch 2 µm wide (kept) | 38.4 µs | 37.2 µs | 26.0 µs | 18.5 µs, 0.611 V | 35.9 / 38.0 µs |
 
 - The clamped kick (attempts 2 to 7) could not be tuned: a kick strong enough for ss_hot_low overshot at tt, because
   the clamp tracks neither the bank's threshold nor its temperature. With the khold reset in place, the reset also
@@ -774,6 +776,17 @@ where it passed 0.61 V.
   high the kick's nodes carry no current and float about 0.15 V below the supply; guessed at the bank's gate
   voltage they still stopped Newton at tt (a lone op of the trim deck fell back to the transient op, 31 s, dead
   output). Guesses at the supply less 0.15 V converge in 1.5 s.
+- **Floating kick nodes stopped the temperature sweeps.** With the switches open, g, kick_r and Rrep float on
+  junction leakage. A lone op converged, but the trim search's dc temperature sweep at tt on the schematic core
+  fell back to the transient op at its first point and then stopped with a time step too small (`make trim` at the
+  trim's tt codes, 31 and +1). Mtie, a weak NMOS on khold, now holds those nodes at vss, and the same sweep runs
+  through at tt, ss and ff. A wide Mtie pulled vgp down through the half-open switch while khold rose and lifted
+  the fast peak from 0.613 to 0.635 V (attempt 16), so it is 0.15 µm × 10 µm.
+- **The switch's well on vgp leaks at the hot end.** With kick_r at vss the switch's well must sit on vgp. Its
+  junction to the substrate leaks at 110 C: against the landed circuit at the same codes (trim bench at codes 31,
+  +1, tt, schematic), a 6 µm switch raised vref at 110 C by 74 µV (6.77 to 7.74 ppm/C), a 2 µm switch by 22 µV
+  (7.06 ppm/C). The switch is 2 µm wide; its width barely moved the start-up at slow. The DAC's reset switch on pt
+  was checked the same way and moves nothing.
 - **rhigh and Newton.** With the reset's 0.5 MΩ in rhigh, the same op failed Newton, gmin and source stepping from
   the guess, where the landed circuit converged in 1.7 s. The same resistor in rppd converged. Both resistors of
   the block are rppd.
@@ -781,10 +794,14 @@ where it passed 0.61 V.
 Remaining restart and start-up times are set by vref's own settling (τ = 5.5 µs at slow) once the core's nodes have
 settled, at about 12 to 15 µs.
 
-Rows on the kept circuit (attempt 15, startup and restart at tt, slow and fast, startup at ss_hot_low):
+Rows on the kept circuit (attempt 17, startup and restart at tt, slow and fast, startup at ss_hot_low):
 
 | Row | tt | slow | fast | ss_hot_low |
 |---|---|---|---|---|
-| startup_settle, 1 µs ramp | 25.6 µs | 37.9 µs | 18.9 µs | 36.7 µs |
-| startup_peak, 1 µs ramp | 0.6007 V | 0.6046 V | 0.6129 V | 0.6084 V |
-| restart_settle, 2 / 20 µs off | 23.2 / 25.5 µs | 35.5 / 37.5 µs | 15.6 / 18.3 µs | |
+| startup_settle, 1 µs ramp | 26.0 µs | 38.4 µs | 18.5 µs | 37.2 µs |
+| startup_peak, 1 µs ramp | 0.6006 V | 0.6046 V | 0.6111 V | 0.6084 V |
+| restart_settle, 2 / 20 µs off | 23.6 / 25.9 µs | 35.9 / 38.0 µs | 15.3 / 17.9 µs | |
+| psrr_min | 41.9 dB | 41.8 dB | 40.8 dB | |
+
+psrr_min at fast fell from 41.0 to 40.8 dB with the switch's well on vgp (psrr at the three corners). The model's start-up constants follow the kept circuit at tt: the output passes half its value at a supply of
+0.756 V on the 1 ms ramp and settles in 25.95 µs on the 1 µs ramp (startup at tt, both ramps).
