@@ -288,6 +288,8 @@ def parse_args(argv):
                         help="take one bench's corner folders from another signoff folder, for example"
                              " trim=build/datasheet/trim")
     parser.add_argument("--no-knee", action="store_true", help="leave the knee current plot out")
+    parser.add_argument("--no-histogram", action="store_true",
+                        help="leave the 300-sample histogram out, to redraw the other plots after a circuit change")
     options = parser.parse_args(argv)
     options.bench_runs = dict(options.bench_run)
     if options.model is None:
@@ -338,10 +340,12 @@ def main(argv=None):
             loaded.append((name, files, loader(), drawer))
         except MeasureError as error:
             errors.append(f"{name}: {error}")
-    try:
-        samples = load_samples(options.mismatch)
-    except MeasureError as error:
-        errors.append(f"tc_histogram.png: {error}")
+    samples = None
+    if not options.no_histogram:
+        try:
+            samples = load_samples(options.mismatch)
+        except MeasureError as error:
+            errors.append(f"tc_histogram.png: {error}")
     if errors:
         for line in errors:
             print(f"datasheet_plots: {line}", file=sys.stderr)
@@ -359,6 +363,9 @@ def main(argv=None):
     if options.no_knee:
         print(f"knee_current.png left out (--no-knee); {options.model / 'knee.csv'} was not read")
 
+    if samples is None:
+        print(f"tc_histogram.png left out (--no-histogram); {options.mismatch} was not read")
+        return 0
     summary = tc_summary(samples["finished"])
     plot_histogram(samples, summary, options.out / "tc_histogram.png")
     print(f"{options.out / 'tc_histogram.png'} from {samples['folder']}/tt_sample_N/curve.csv")

@@ -209,6 +209,16 @@ def test_knee_left_out_on_request(run_folders, capsys):
     assert (run_folders / "out" / "vref_trimmed.png").stat().st_size > 0
 
 
+def test_histogram_left_out_on_request(run_folders, capsys):
+    shutil.rmtree(run_folders / "mismatch")
+    assert plot(run_folders) == 1
+    assert "tc_histogram.png" in capsys.readouterr().err
+    assert plot(run_folders, "--no-histogram") == 0
+    assert "tc_histogram.png left out (--no-histogram)" in capsys.readouterr().out
+    assert not (run_folders / "out" / "tc_histogram.png").exists()
+    assert (run_folders / "out" / "startup_1u.png").stat().st_size > 0
+
+
 def test_bench_run_takes_one_bench_elsewhere(run_folders, capsys):
     other = run_folders / "other"
     (other / "spec").mkdir(parents=True)

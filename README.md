@@ -43,10 +43,10 @@ for the chip's simulations.
 
 ## Results
 
-The figures come from `signoff sim signoff/hemcurve.toml BENCH --corner C` on the three corners of the
-specification: tt (1.2 V, 25 C), slow (ss, 1.08 V, 0 C, wcs passives and HBTs) and fast (ff, 1.32 V, 110 C, bcs),
-one run for each bench and corner on the circuit of this commit; `signoff run signoff/hemcurve.toml`, which CI
-runs, judges the same benches. hc_core is the drawn core, extracted (`make extract`), and the other blocks are
+The figures come from `signoff run signoff/hemcurve.toml` in a clean clone of this circuit (CI's run) on the three
+corners of the specification: tt (1.2 V, 25 C), slow (ss, 1.08 V, 0 C, wcs passives and HBTs) and fast (ff, 1.32
+V, 110 C, bcs). The supply current at slow and fast, which the row holds at tt only, the trim codes and the signed
+ripple shifts are from `signoff sim signoff/hemcurve.toml BENCH --corner C` on the same circuit. hc_core is the drawn core, extracted (`make extract`), and the other blocks are
 schematics with estimated wire loads. The model row compares model/hemcurve_ref.sv, with parameters from block runs
 of the same circuit, against the transistors. The drawn core itself is judged by `signoff run signoff/hc_core.toml`
 (DRC, LVS, own rules, unit counts, one row). Rows marked "own" are the project's second-release rows, in
@@ -57,22 +57,22 @@ signoff/hemcurve.toml and not in the lock.
 | Output after power-up, mid codes (vout_typical, vout_corners) | 0.594 to 0.606 V at tt, 0.58 to 0.62 V | 0.6006 V | 0.6046 V | 0.5967 V | top, extracted core |
 | 25 C error after trim (vout_trimmed) | ≤ 1 mV | 0.27 mV | 0.15 mV | 0.29 mV | trim (slow and fast at the corner supply), extracted core |
 | Trim codes (ptat_code, signed knee code) | | 31, +1 | 26, −3 | 36, +6 | trim (slow and fast at the corner supply), extracted core |
-| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 6.89 ppm/C | 5.48 ppm/C | 10.93 ppm/C | trim (slow and fast at the corner supply), extracted core |
+| Box-method TC after trim, 0 to 110 C (tc_trimmed) | ≤ 20 ppm/C (stretch 10) | 7.18 ppm/C | 5.78 ppm/C | 11.26 ppm/C | trim (slow and fast at the corner supply), extracted core |
 | Start-up settling, 1 µs / 1 ms ramp (startup_settle) | ≤ 50 µs | 26.0 / 0 µs | 38.4 / 0 µs | 18.5 / 0 µs | startup, extracted core |
 | Restart after the supply is off for 2 / 20 µs, 1 µs return ramp (restart_settle, own) | ≤ 50 µs | 23.6 / 25.9 µs | 35.9 / 38.0 µs | 15.3 / 17.9 µs | restart, extracted core |
-| Highest vref after the supply passes 1.08 V, both ramps (startup_peak, own) | ≤ 0.66 V | 0.6007 V | 0.6046 V | 0.5970 V | startup, extracted core |
+| Highest vref after the supply passes 1.08 V, both ramps (startup_peak, own) | ≤ 0.66 V | 0.6007 V | 0.6046 V | 0.6111 V | startup, extracted core |
 | Amplifier loop phase margin (amp_phase_margin) | ≥ 55° | 73.2° | 71.1° | 78.9° | stability, extracted core |
-| DC supply rejection (psrr_dc) | ≥ 40 dB | 74.3 dB | 74.0 dB | 48.2 dB | psrr, extracted core |
-| Smallest supply rejection, 1 Hz to 100 MHz, 5 pF (psrr_min, own) | ≥ 40 dB | 42.0 dB at 178 kHz | 41.8 dB at 158 kHz | 41.0 dB at 126 kHz | psrr, extracted core |
-| Shift of the mean output, 50 mV supply sine at 10 / 100 MHz (ripple_shift, own) | ≤ 0.1 mV | +0.004 / +0.002 mV | −0.031 / −0.033 mV | +0.009 / +0.027 mV | ripple, extracted core |
-| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 14.07 / 14.18 / 14.51 µA | 12.75 / 12.87 / 13.22 µA | 15.70 / 15.79 / 16.07 µA | supply, extracted core |
-| Model against transistors, 0 to 110 C at the trimmed codes (model_agreement) | ≤ 0.3 mV at tt | 0.035 mV | | | model, model against extracted core |
+| DC supply rejection (psrr_dc) | ≥ 40 dB | 74.2 dB | 74.0 dB | 48.3 dB | psrr, extracted core |
+| Smallest supply rejection, 1 Hz to 100 MHz, 5 pF (psrr_min, own) | ≥ 40 dB | 41.9 dB at 178 kHz | 41.8 dB at 178 kHz | 40.8 dB at 100 kHz | psrr, extracted core |
+| Shift of the mean output, 50 mV supply sine at 10 / 100 MHz (ripple_shift, own) | ≤ 0.1 mV | −0.023 / −0.029 mV | −0.028 / −0.034 mV | +0.019 / +0.036 mV | ripple, extracted core |
+| Supply current at 0 / 25 / 110 C (supply_current) | ≤ 20 µA | 14.07 / 14.18 / 14.53 µA | 12.75 / 12.87 / 13.22 µA | 15.71 / 15.80 / 16.15 µA | supply, extracted core |
+| Model against transistors, 0 to 110 C at the trimmed codes (model_agreement) | ≤ 0.3 mV at tt | 0.034 mV | | | model, model against extracted core |
 
 | Mismatch row | Limit | Result | Bench run, view |
 |---|---|---|---|
 | Untrimmed output, 40 samples, slow, 1.08 V, 0 C (vout_mismatch) | sigma/mean ≤ 0.00666 | 0.00574 (seeds 2 and 3: 0.00459, 0.00596) | mismatch at slow, three draws, extracted core |
-| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.03 to 0.42 mV | trim, extracted core |
-| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 6.3 to 9.5 ppm/C | trim, extracted core |
+| 25 C error after trim, 8 samples, tt (vout_trimmed_mismatch) | ≤ 1 mV | 0.02 to 0.41 mV | trim, extracted core |
+| TC after trim, 8 samples, tt (tc_trimmed_mismatch) | ≤ 20 ppm/C | 6.6 to 9.9 ppm/C | trim, extracted core |
 
 | Drawn core (signoff/hc_core.toml) | Result |
 |---|---|
@@ -88,7 +88,7 @@ corner. A reset pulse after a fast supply rise clears the charge that a dropout 
 would otherwise read as HBT current. At the crossing ss, 1.08 V, 110 C (wcs) the 1 µs ramp settles in 37.2 µs
 (startup at ss_hot_low, signoff/crossings.toml, extracted core).
 
-The fast corner misses the stretch row (10 ppm/C), which gates nothing, by 0.9 ppm/C. A part trimmed at its
+The fast corner misses the stretch row (10 ppm/C), which gates nothing, by 1.3 ppm/C. A part trimmed at its
 corner's supply and run at the other two keeps its 25 C output within 0.12 mV from 1.08 to 1.32 V (doc/design_notes.md,
 "Operating points across supply"). The rejection curve to 100 MHz, the start-up curves and the trimmed output at
 three supplies are in the datasheet; the mismatch runs of the trim search, the supply-ripple probe and every
@@ -99,7 +99,7 @@ attempt are in doc/design_notes.md.
 ![Output after trim at the typical corner](doc/curve_tt.png)
 
 The curve is drawn by `make trim` (scripts/plot_curve.py) from the typical-corner trim run on the schematic core
-(ptat_code 31, knee code +1, 6.77 ppm/C); the datasheet draws the extracted curves of all three corners.
+(ptat_code 31, knee code +1, 7.06 ppm/C, CI's fresh-trim step); the datasheet draws the extracted curves of all three corners.
 
 ## Running it
 
@@ -137,7 +137,8 @@ curves.csv and knee.csv.
 
 .ci/run prints its own wall time as its last line (ci: N s); CI aims at 30 minutes on 8 cores. In a clean clone
 of the first release it took 561 s; the second release adds the 100 MHz supply sweep, six ripple transients and a
-larger HBT array. The last verdicts are SIGNOFF PASS for hemcurve, hc_core and crossings; the stretch row gates
+larger HBT array, and with the restart bench and the fresh-clone trim at three corners a clean clone now takes
+1421 s. The last verdicts are SIGNOFF PASS for hemcurve, hc_core and crossings; the stretch row gates
 nothing, and its miss at the fast corner stands in signoff/pending. CI ends by printing signoff/pending, which holds
 the 'tool:' rows below and that miss.
 
@@ -167,9 +168,9 @@ best figure and the reason it is open.
 ## Not built, and omissions
 
 - The 300-sample trim run on the extracted core (`make trim-mismatch`, outside CI) is recorded in
-  doc/design_notes.md: median 8.37 ppm/C, worst 12.57 ppm/C, none above 15 ppm/C, 44 of 300 above 10 ppm/C,
+  doc/design_notes.md, on the second-release circuit before the present start-up: median 8.37 ppm/C, worst 12.57 ppm/C, none above 15 ppm/C, 44 of 300 above 10 ppm/C,
   every ptat_code (20 to 41) and knee code (−10 to +10) inside its range.
-- Not met, and not rows: the aims of a trimmed TC at or below 5 ppm/C at every corner (6.89, 5.48 and 10.93 ppm/C
+- Not met, and not rows: the aims of a trimmed TC at or below 5 ppm/C at every corner (7.18, 5.78 and 11.26 ppm/C
   at tt, slow and fast) and of at most 5% of 300 samples above 10 ppm/C (44 of 300, 14.7%). The hot end of every trimmed
   curve rises with the HBTs' junction leakage above about 85 C, which the knee, acting from about 50 C, does not
   follow. The 40-sample trim runs at slow and fast on the second-release circuit have not been run yet.

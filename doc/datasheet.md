@@ -9,8 +9,10 @@ branch nodes at one voltage through a common-centroid PMOS bank. The output is t
 knee currents in one resistor. A first-order reference bows down at both ends of the temperature range, so a knee
 branch adds max(0, PTAT − CTAT) to the output sum, soft from about 40 C and strong above 60 C (piecewise-linear
 curvature compensation); with comp_sign high the same current is taken out of the sum instead. The start-up
-circuit senses real HBT current, pulls the bank on until that current flows, without overshoot, and then frees the
-knee branch. Static codes trim the part: ptat_code sets the PTAT weight, and comp_sign with comp_code the signed
+circuit senses real HBT current and, until it flows, pulls the bank gate towards a replica of the bank's unit
+device that carries a resistor's current, so the bank comes up near its working current without overshoot. It then
+frees the knee branch. A reset after a fast supply rise clears what a supply dropout leaves charged, so a restart
+behaves as a start-up from zero. Static codes trim the part: ptat_code sets the PTAT weight, and comp_sign with comp_code the signed
 knee strength.
 
 ## Pins
@@ -50,41 +52,46 @@ of the project's, not of the specification.
 |---|---|---|---|---|---|---|---|
 | Output voltage before trim | mid codes (ptat_code 32, comp_code +8), after power-up | 0.5967 | 0.6006 | 0.6046 | V | 0.594 to 0.606 at tt, 0.58 to 0.62 | top |
 | Output error at 25 C after trim | \|vref − 0.600 V\| | 0.15 | 0.27 | 0.29 | mV | ≤ 1 | trim |
-| Temperature coefficient after trim | box method, 0 to 110 C | 5.48 | 6.89 | 10.93 | ppm/C | ≤ 20 (stretch 10) | trim |
-| Start-up settling time, 1 µs ramp | from all nodes at 0 V, supply at 1.08 V to vref within 1% | 32.9 | 33.1 | 46.2 | µs | ≤ 50 | startup |
+| Temperature coefficient after trim | box method, 0 to 110 C | 5.78 | 7.18 | 11.26 | ppm/C | ≤ 20 (stretch 10) | trim |
+| Start-up settling time, 1 µs ramp | from all nodes at 0 V, supply at 1.08 V to vref within 1% | 18.5 | 26.0 | 38.4 | µs | ≤ 50 | startup |
 | Start-up settling time, 1 ms ramp | as above | 0 | 0 | 0 | µs | ≤ 50 | startup |
-| Peak of vref after the supply passes 1.08 V | 1 µs and 1 ms ramps, from all nodes at 0 V | 0.5970 | 0.6007 | 0.6046 | V | ≤ 0.66 (own) | startup |
+| Restart settling time | supply off for 2 µs and 20 µs from the working state, back on the 1 µs ramp; from its return through 1.08 V to vref within 1% | 15.3 | 23.6 | 38.0 | µs | ≤ 50 (own) | restart |
+| Peak of vref after the supply passes 1.08 V | 1 µs and 1 ms ramps, from all nodes at 0 V | 0.6007 | 0.6007 | 0.6111 | V | ≤ 0.66 (own) | startup |
 | Amplifier loop phase margin | | 71.1 | 73.2 | 78.9 | deg | ≥ 55 | stability |
-| Supply rejection at DC | 5 pF load | 48.2 | 74.3 | 74.3 | dB | ≥ 40 | psrr |
-| Smallest supply rejection, 1 Hz to 100 MHz | 5 pF load | 41.0 | 42.0 | 42.0 | dB | ≥ 40 (own) | psrr |
-| Shift of the mean output under supply ripple | 50 mV sine at 10 and 100 MHz through 10 Ω, 5 pF load | −0.033 | +0.004 | +0.027 | mV | ≤ 0.1 in magnitude (own) | ripple |
-| Supply current | 0 / 25 / 110 C at each corner | 12.75 | 14.18 | 16.07 | µA | ≤ 20 | supply |
-| Model output against the transistors | 0 to 110 C at the trimmed codes | | 0.035 | | mV | ≤ 0.3 at tt | model |
+| Supply rejection at DC | 5 pF load | 48.3 | 74.2 | 74.2 | dB | ≥ 40 | psrr |
+| Smallest supply rejection, 1 Hz to 100 MHz | 5 pF load | 40.8 | 41.9 | 41.9 | dB | ≥ 40 (own) | psrr |
+| Shift of the mean output under supply ripple | 50 mV sine at 10 and 100 MHz through 10 Ω, 5 pF load | −0.034 | −0.023 | +0.036 | mV | ≤ 0.1 in magnitude (own) | ripple |
+| Supply current | 0 / 25 / 110 C at each corner | 12.75 | 14.18 | 16.15 | µA | ≤ 20 | supply |
+| Model output against the transistors | 0 to 110 C at the trimmed codes | | 0.034 | | mV | ≤ 0.3 at tt | model |
 | ΔVBE/VT of Q1 against Q2 | hc_core alone, forced branch currents | 3.226 | | 3.258 | | 3.19 to 3.28 | hc_core |
 
-The output rises monotonically on both ramps: its peak is its working value. The tt DC rejection is where the
+At tt and slow the output rises monotonically on both ramps, and its peak is its working value. At fast, where the
+start-up's replica current runs above the bank's working current, the 1 µs ramp peaks 2.4% above it before the
+loop takes over. At the corner crossing ss, 1.08 V, 110 C (wcs passives and HBTs) the start-up settles in 37.2 µs on
+the 1 µs ramp and before the supply reaches 1.08 V on the 1 ms ramp (startup at ss_hot_low of
+signoff/crossings.toml). The tt DC rejection is where the
 supply paths nearly cancel; the fast corner sets the minimum at DC. Below 100 kHz the loop holds the output; the
-smallest rejection lies between 126 and 178 kHz, just above the loop's unity gain (56 to 85 kHz), and above 1 MHz the
+smallest rejection lies between 100 and 178 kHz, just above the loop's unity gain (56 to 85 kHz), and above 1 MHz the
 19.9 pF on vref and the 5 pF load set it.
 
 | Mismatch parameter | Conditions | Result | Unit | Limit | Run |
 |---|---|---|---|---|---|
 | Output spread before trim, sigma/mean | 40 samples, slow, 1.08 V, 0 C | 0.574 | % | ≤ 0.666 | mismatch |
-| Output error at 25 C after trim | 8 samples, tt | 0.03 to 0.42 | mV | ≤ 1 | trim |
-| Temperature coefficient after trim | 8 samples, tt | 6.3 to 9.5 | ppm/C | ≤ 20 | trim |
+| Output error at 25 C after trim | 8 samples, tt | 0.02 to 0.41 | mV | ≤ 1 | trim |
+| Temperature coefficient after trim | 8 samples, tt | 6.6 to 9.9 | ppm/C | ≤ 20 | trim |
 | Output error at 25 C after trim | 300 samples, tt | 0.0006 to 0.493 | mV | | trim-mismatch |
 | Temperature coefficient after trim | 300 samples, tt, median / worst | 8.37 / 12.57 | ppm/C | | trim-mismatch |
 | Samples above 10 / 15 / 20 ppm/C after trim | 300 samples, tt | 44 / 0 / 0 | | | trim-mismatch |
 
-The figures come from these runs, each `signoff sim signoff/hemcurve.toml BENCH --corner C` at the three corners on
-this release's circuit, with the bench named in the run column; `signoff run signoff/hemcurve.toml` (CI) judges the
-same benches.
+The figures come from `signoff run signoff/hemcurve.toml` in a clean clone of this circuit (CI's run), with the
+bench named in the run column. The supply current at slow and fast, which the row holds at tt only, is from
+`signoff sim signoff/hemcurve.toml supply --corner slow,fast` on the same circuit.
 
 | Run | Command | Notes |
 |---|---|---|
-| top, trim, startup, stability, psrr, ripple, supply, mismatch, model | `signoff sim signoff/hemcurve.toml BENCH --corner C` | the trim at slow and fast from `--samples 0 --at vdd=1.08,1.2,1.32`, at the corner's own supply |
+| top, trim, startup, restart, stability, psrr, ripple, supply, mismatch, model | `signoff run signoff/hemcurve.toml` (build/signoff/hemcurve) | each bench at its rows' corners; the trim at each corner's own supply |
 | hc_core | `signoff run signoff/hc_core.toml` (build/signoff/hc_core/report.json) | DRC, LVS and extraction of the drawn core, and the ΔVBE row |
-| trim-mismatch | `make trim-mismatch` (build/trim-mismatch) | the trim search over 300 fixed-seed mismatch samples at tt |
+| trim-mismatch | `make trim-mismatch` (build/trim-mismatch) | the trim search over 300 fixed-seed mismatch samples at tt, on the second-release circuit before the present start-up |
 
 The drawn core (hc_core) covers 46 005 µm² and passes the kit's DRC with no marker. LVS matches 498 devices and
 13 ports. The amplifier, mirror, DAC and start-up blocks are not drawn yet.
@@ -149,14 +156,14 @@ bit, temp_c outside 0 to 110 C, or vdd below 0, above 1.32 V or NaN sets flag an
 
 Its parameter defaults are the typical corner's. The model bench (benches/model.py) writes each corner's into
 hemcurve_ref_params.svh in its run folder, from block runs of that corner with the output held at 0.600 V, and
-compares the model at the trimmed codes with the transistors: 0.035 mV at tt (model run).
+compares the model at the trimmed codes with the transistors: 0.034 mV at tt (model run).
 
 ## Plots
 
 The plots are drawn by scripts/datasheet_plots.py from the bench runs above (each bench's corner folders gathered
 under one run folder, with `--run`), the model run's knee.csv and the trim-mismatch run; the script prints the
 folder each one was read from. `make datasheet-plots` draws the same plots from a whole `signoff run
-signoff/hemcurve.toml`.
+signoff/hemcurve.toml`. The plots but the histogram are of CI's run on this circuit (`--no-histogram`).
 
 ![vref against temperature after trim](vref_trimmed.png)
 
@@ -170,7 +177,7 @@ extracted core). comp_code k passes k/160 of it into vref, or takes K_NEG times 
 ![Start-up on the 1 µs ramp](startup_1u.png)
 
 Start-up from all nodes at 0 V on a 1 µs supply ramp at tt, with the 1% band around the working-state output. vref
-rises without overshoot and stays in the band from 33.1 µs after the supply passes 1.08 V (startup run, extracted
+rises without overshoot and stays in the band from 26.0 µs after the supply passes 1.08 V (startup run, extracted
 core).
 
 ![Start-up on the 1 ms ramp](startup_1m.png)
@@ -190,7 +197,8 @@ smallest figure of each corner is the psrr_min row.
 
 ![Histogram of the trimmed TC](tc_histogram.png)
 
-Box-method TC after the two-step trim over the 300 samples at tt (trim-mismatch run, extracted core).
+Box-method TC after the two-step trim over the 300 samples at tt (trim-mismatch run, extracted core), on the
+second-release circuit before the present start-up.
 
 ![The drawn core](hc_core.png)
 
