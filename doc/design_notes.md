@@ -805,3 +805,90 @@ Rows on the kept circuit (attempt 17, startup and restart at tt, slow and fast, 
 
 psrr_min at fast fell from 41.0 to 40.8 dB with the switch's well on vgp (psrr at the three corners). The model's start-up constants follow the kept circuit at tt: the output passes half its value at a supply of
 0.756 V on the 1 ms ramp and settles in 25.95 µs on the 1 µs ramp (startup at tt, both ramps).
+
+| startup_settle, 1 µs ramp | 25.6 µs | 37.9 µs | 18.9 µs | 36.7 µs |
+| startup_peak, 1 µs ramp | 0.6007 V | 0.6046 V | 0.6129 V | 0.6084 V |
+| restart_settle, 2 / 20 µs off | 23.2 / 25.5 µs | 35.5 / 37.5 µs | 15.6 / 18.3 µs | |
+
+### Operating points at every corner
+
+`make trim` now runs through at tt, ss and ff, and no sample of the mismatch bench reaches ngspice's transient
+fallback. Both failures came from the operating-point guess (benches/op_guess.spice), which had been taken at tt
+and 25 C with slopes in temperature only. Its nodes are now fits to dc temperature sweeps of the schematic from 0 to
+110 C at 1.08, 1.2 and 1.32 V and at all three corners, with a process term (guess_process: 0 at tt, −1 at ss, 1
+at ff). The trim search reads the MOS corner from its model header, and the mismatch bench from the kit's
+thin-oxide scale (sg13g2_lv_pmos_toxo: 1.04 at ss, 0.96 at ff).
+
+We counted the trim-search ops that converge by Newton alone from each guess: single ops of the schematic top
+with gmin and source stepping and the fallback switched off (`optran 1 0 0 0 10u 0`), from a scratch script
+outside the project, for the 64 PTAT codes at 25 C and the 31 knee codes at 100 C at tt 1.2 V, ss 1.08 V and ff
+1.32 V.
+
+| Guess | Converged by Newton alone | Failed |
+|---|---|---|
+| tt and 25 C | 177 of 285 | every 100 C op at tt and ff, 29 of 31 at ss; at ss ptat_code 47 to 63 at 25 C |
+| fitted, with the clamp nodes | 285 of 285 | none |
+
+- **make trim CORNER=ss stopped at ptat_code 51.** At ss, 1.08 V and 25 C, Newton failed from the guess, dynamic
+  gmin stepping met a singular matrix at xref.xcore.r1b_52, true gmin and source stepping failed, and the transient
+  fallback stopped with a time step too small in Q1 after 4 min 45 s on that op alone. v(vref) was then missing and
+  the search ended on `RHS "v(vref)" invalid`. Cause: at ss the guess missed the DAC cell nodes by 80 to 100 mV
+  (0.654 V against 0.73 V), pt by 45 mV, vgp by 40 mV and the amplifier's cascode and tail nodes by 30 to 40 mV.
+  Correcting any one group of these let Newton converge at code 51. The 100 C guess also missed the knee's off
+  switches by up to 110 mV, and with comp_sign 1 it put ks and the on switches at 0.3 and 0.6 V where they sit near
+  0.37 V. Fix: the fitted guess.
+- **Start-up clamp nodes.** With khold high the two clamp diodes of hc_startup carry no current and sit at the
+  supply. Left at 0 V they stopped Newton at ss and 100 C, and at ss, 1.08 V and 0 C, although every other node
+  started from the fitted guess. Fix: both are guessed at vdd.
+- **A nodeset on a missing node.** A .nodeset whose value is an expression fails with ".nodeset syntax error" when
+  the netlist lacks the node, where a plain number only draws a warning. The test stand-ins of
+  tests/cases/stand_in_models.spice therefore carry the clamp nodes too, and every node named by op_guess.spice
+  must exist in every netlist that includes it.
+- **npn13G2 above about 103 C.** One diode-connected npn13G2 (1 µA, also 100 nA and 10 µA, tt) converges by Newton in
+  17 iterations at 100 C and not within the iteration limit from 104 C up, but converges from a nodeset near its
+  solution. The whole circuit at tt and 110 C did not converge by Newton even with all 1023 nodes set to the op
+  that gmin stepping found. Ops at 110 C and the 100 C ops of mismatch samples therefore still go through dynamic
+  gmin stepping, which converged in every run below.
+- **Mismatch samples 2, 31 and 37.** `signoff sim signoff/hemcurve.toml mismatch --corner slow --samples 40`
+  (seeds 1 to 40, extracted core, slow, 1.08 V, 0 C): the bench took its first op from the 25 C tt guess, so na and
+  nb started 39 mV low, the DAC cells about 100 mV low and vgp and pt 40 mV off. Newton failed in 37 samples. In 34
+  dynamic gmin stepping converged; in samples 2, 31 and 37 gmin stepping met singular matrices at rppd string nodes
+  of the extracted R1a and R1b, source stepping failed, and the transient fallback returned a dead output
+  (0.047 V). The retry from the 0 C guess then converged by gmin stepping, so no fallback value entered the landed
+  statistic, but each of these logs carries the fallback. Fix: the bench guesses at the deck's own temperature
+  (`$temp`) and corner, and switches the fallback off (`optran 1 1 1 0 10u 0`), so that an op that fails voids the
+  run. The retries from other guesses stay for a converged dead state.
+- **Ripple bench.** ripple.spice starts its transient from an op at the default tolerance, and the output then
+  drifts by tens of µV while the bench compares the mean before the ripple with the mean 20 µs later. With the
+  ripple amplitude set to 0 (`--at ripple=0 --at fripple=10meg`, tt) it reads +0.030 mV from the old guess and
+  +0.008 mV from the new one. The rectified part, the difference, is −0.026 mV with either guess. Not changed here.
+
+Runs after the change (schematic core unless the row says otherwise):
+
+| Run | tt | slow (ss) | fast (ff) |
+|---|---|---|---|
+| `make trim CORNER=C`: codes, 25 C error, TC | 31, +1; 0.274 mV; 6.772 ppm/C | 26, −3; 0.148 mV; 5.643 ppm/C | 36, +6; 0.287 mV; 10.915 ppm/C |
+| Same, wall time, before / after | 90 s / 47 s | stopped after 483 s / 49 s | 104 s / 44 s |
+| `make fresh-trim`, three corners side by side | 38 s | 38 s | 38 s |
+| `signoff sim ... trim --corner C --schematic`, 8 samples: 25 C error, TC | not run | 0.042 to 0.431 mV, 5.77 to 12.47 ppm/C | 0.064 to 0.389 mV, 7.63 to 11.13 ppm/C |
+| `signoff sim ... trim --corner C --samples 0`, extracted core | 31, +1; 0.274 mV; 6.892 ppm/C | 26, −3; 0.148 mV; 5.484 ppm/C | 36, +6; 0.289 mV; 10.925 ppm/C |
+
+Every op of the nominal searches (97 a corner, both views) converged by Newton alone, with no gmin stepping and
+no retry. Each of the 16 mismatch samples of the two signoff trim runs went through gmin stepping at each of its
+31 ops at 100 C, with no fallback and no retry. `make fresh-trim` took 48.5 s, the clone's environment included.
+The other benches that include the guess (stability, psrr and startup at the three corners, the model bench at tt
+with 0.0347 mV) agree with the README's rounded figures. The frequency of the smallest rejection at slow and fast
+is 178 and 100 kHz here and from the landed guess, against 158 and 126 kHz in the README. ripple_shift moved as explained above: −0.018 /
+−0.020 mV at tt and +0.018 / +0.036 mV at fast, where the README has +0.004 / +0.002 and +0.009 / +0.027 mV, and
+slow is unchanged. `signoff run
+signoff/hemcurve.toml --only spec` then passed all 15 rows (vout_mismatch 0.005736, ripple_shift 0.0357 mV), and
+none of its logs mentions a transient op.
+
+| Mismatch bench, 40 samples at slow | Landed | Now |
+|---|---|---|
+| Samples whose first op failed Newton | 37 (3 of them to the transient fallback) | 0 |
+| Logs that mention a transient op, gmin or source stepping | 37 | 0 |
+| vout_mismatch, sigma/mean | 0.005736 | 0.005736 |
+| Wall time | 593 s on one core | 58 s on one core |
+
+Each sample's output moved by at most 1 µV between the two runs.
