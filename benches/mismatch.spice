@@ -7,10 +7,10 @@ hemcurve-ref output before trim, mid codes
 .param guess_process={(1-sg13g2_lv_pmos_toxo)/0.04}
 
 * The op starts from op_guess's guess at the run's own temperature and corner. From the 25 C guess at slow, 1.08 V
-* and 0 C, gmin stepping met a singular matrix in three samples of 40, and ngspice fell back to a transient op that
-* ends an unsettled 10 us transient, which need not be a DC solution. That fallback is switched off, so a sample
-* whose op fails voids the run instead. The supply ramp is replaced by a flat supply, and a dead or wild output, a
-* converged zero-current state, is tried again from guesses at 25 C and 100 C. A sample that no guess brings to the
+* and 0 C, gmin stepping met a singular matrix in three samples of 40, and ngspice fell back to a transient op, whose
+* end after 10 us need not be a DC solution. The fallback is switched off, so an op that fails voids the run. The
+* supply ramp is replaced by a flat supply before the op. An output outside 0.5 to 0.7 V, such as a converged
+* zero-current state, is tried again from guesses at 25 C and 100 C, and a sample that no guess brings to the
 * working state fails the run rather than entering the statistic.
 .control
 optran 1 1 1 0 10u 0

@@ -50,7 +50,7 @@ class TrimError(RuntimeError):
 # DECK
 
 def header_process(text):
-    """guess_process for the MOS corner that a model header loads; 0 where it loads none, as the test stand-ins."""
+    """The guess_process of the MOS corner that a model header loads, or 0 where it loads none (the test stand-ins)."""
     sections = set(MOS_CORNER.findall(text))
     if len(sections) > 1:
         raise TrimError(f"the model header loads MOS corners {', '.join(f'mos_{name}' for name in sorted(sections))}")
