@@ -828,6 +828,7 @@ outside the project, for the 64 PTAT codes at 25 C and the 31 knee codes at 100 
 |---|---|---|
 | tt and 25 C | 177 of 285 | every 100 C op at tt and ff, 29 of 31 at ss; at ss ptat_code 47 to 63 at 25 C |
 | fitted, with the clamp nodes | 285 of 285 | none |
+| fitted, replica-kick start-up | 270 of 285 | at ss the knee codes −15 to −1 at 100 C |
 
 - **make trim CORNER=ss stopped at ptat_code 51.** At ss, 1.08 V and 25 C, Newton failed from the guess, dynamic
   gmin stepping met a singular matrix at xref.xcore.r1b_52, true gmin and source stepping failed, and the transient
@@ -839,14 +840,15 @@ outside the project, for the 64 PTAT codes at 25 C and the 31 knee codes at 100 
   0.37 V. Fix: the fitted guess.
 - **Start-up clamp nodes.** With khold high the two clamp diodes of hc_startup carry no current and sit at the
   supply. Left at 0 V they stopped Newton at ss and 100 C, and at ss, 1.08 V and 0 C, although every other node
-  started from the fitted guess. Fix: both are guessed at vdd.
+  started from the fitted guess. Fix: both were guessed at vdd. The replica-kick start-up now in
+  spice/hc_startup.spice has no clamp, and op_guess.spice guesses its own nodes instead.
 - **A nodeset on a missing node.** A .nodeset whose value is an expression fails with ".nodeset syntax error" when
   the netlist lacks the node, where a plain number only draws a warning. The test stand-ins of
-  tests/cases/stand_in_models.spice therefore carry the clamp nodes too, and every node named by op_guess.spice
-  must exist in every netlist that includes it.
+  tests/cases/stand_in_models.spice therefore carry the guessed start-up nodes too, and every node named by
+  op_guess.spice must exist in every netlist that includes it.
 - **npn13G2 above about 103 C.** One diode-connected npn13G2 (1 µA, also 100 nA and 10 µA, tt) converges by Newton in
   17 iterations at 100 C and not within the iteration limit from 104 C up, but converges from a nodeset near its
-  solution. The whole circuit at tt and 110 C did not converge by Newton even with all 1023 nodes set to the op
+  solution. With the wcs HBT card it needs 41 iterations at 100 C and 17 at 103 C. The whole circuit at tt and 110 C did not converge by Newton even with all 1023 nodes set to the op
   that gmin stepping found. Ops at 110 C and the 100 C ops of mismatch samples therefore still go through dynamic
   gmin stepping, which converged in every run below.
 - **Mismatch samples 2, 31 and 37.** `signoff sim signoff/hemcurve.toml mismatch --corner slow --samples 40`
@@ -863,7 +865,7 @@ outside the project, for the 64 PTAT codes at 25 C and the 31 knee codes at 100 
   ripple amplitude set to 0 (`--at ripple=0 --at fripple=10meg`, tt) it reads +0.030 mV from the old guess and
   +0.008 mV from the new one. The rectified part, the difference, is −0.026 mV with either guess. Not changed here.
 
-Runs after the change (schematic core unless the row says otherwise):
+Runs after the change, on the landed start-up with the clamp (schematic core unless the row says otherwise):
 
 | Run | tt | slow (ss) | fast (ff) |
 |---|---|---|---|
@@ -883,6 +885,12 @@ is 178 and 100 kHz here and from the landed guess, against 158 and 126 kHz in th
 slow is unchanged. `signoff run
 signoff/hemcurve.toml --only spec` then passed all 15 rows (vout_mismatch 0.005736, ripple_shift 0.0357 mV), and
 none of its logs mentions a transient op.
+
+With the replica-kick start-up, Newton alone still converges at every trim op but the negative knee codes at ss
+and 100 C, which go through gmin stepping. `make trim` ran through at the three corners: 31, +1, 0.275 mV,
+7.062 ppm/C at tt (38 s); 26, −3, 0.148 mV, 5.943 ppm/C at ss (81 s, 15 ops by gmin stepping); 36, +6, 0.288 mV,
+11.245 ppm/C at ff (41 s). No op needed the fallback or a retry. The mismatch bench gave 0.005736 again, with
+every sample by Newton on its first op.
 
 | Mismatch bench, 40 samples at slow | Landed | Now |
 |---|---|---|
