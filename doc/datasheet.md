@@ -99,19 +99,19 @@ The drawn core (hc_core) covers 46 005 µm² and passes the kit's DRC with no ma
 ### Trimmed output at three supplies
 
 A part trimmed at its corner's supply, then run at 1.08, 1.2 and 1.32 V with the same codes (trim bench at fixed
-codes, `--at vdd=1.08,1.2,1.32 --at ptat=P --at comp=C`):
+codes, `--at vdd=1.08,1.2,1.32 --at ptat=P --at comp=C`, on this circuit):
 
 | Corner, codes | Supply | vref at 0 C | at 25 C | at 110 C | Spread, 0 to 110 C |
 |---|---|---|---|---|---|
-| tt, 31, +1 | 1.08 V | 0.59970 V | 0.59966 V | 0.59996 V | 0.48 mV |
-| | 1.2 V | 0.59969 V | 0.59973 V | 0.60003 V | 0.45 mV |
-| | 1.32 V | 0.59965 V | 0.59970 V | 0.59973 V | 0.33 mV |
-| slow, 26, −3 | 1.08 V | 0.59972 V | 0.59985 V | 0.60008 V | 0.36 mV |
-| | 1.2 V | 0.59968 V | 0.59989 V | 0.60011 V | 0.43 mV |
-| | 1.32 V | 0.59962 V | 0.59983 V | 0.59977 V | 0.30 mV |
-| fast, 36, +6 | 1.08 V | 0.60039 V | 0.60017 V | 0.60090 V | 0.90 mV |
-| | 1.2 V | 0.60042 V | 0.60028 V | 0.60106 V | 0.89 mV |
-| | 1.32 V | 0.60042 V | 0.60029 V | 0.60085 V | 0.72 mV |
+| tt, 31, +1 | 1.08 V | 0.59970 V | 0.59966 V | 0.59998 V | 0.50 mV |
+| | 1.2 V | 0.59969 V | 0.59973 V | 0.60005 V | 0.47 mV |
+| | 1.32 V | 0.59965 V | 0.59970 V | 0.59976 V | 0.36 mV |
+| slow, 26, −3 | 1.08 V | 0.59972 V | 0.59985 V | 0.60010 V | 0.38 mV |
+| | 1.2 V | 0.59968 V | 0.59989 V | 0.60013 V | 0.45 mV |
+| | 1.32 V | 0.59962 V | 0.59983 V | 0.59980 V | 0.28 mV |
+| fast, 36, +6 | 1.08 V | 0.60039 V | 0.60017 V | 0.60092 V | 0.92 mV |
+| | 1.2 V | 0.60042 V | 0.60028 V | 0.60108 V | 0.91 mV |
+| | 1.32 V | 0.60042 V | 0.60029 V | 0.60087 V | 0.74 mV |
 
 ## Trim procedure
 
@@ -129,9 +129,9 @@ schematic, tt). The codes picked at the three corners (trim runs above) are:
 
 | Corner | ptat_code | Knee code (comp_sign, comp_code) | Error at 25 C | TC, 0 to 110 C |
 |---|---|---|---|---|
-| tt | 31 | +1 (0, 1) | 0.27 mV | 6.89 ppm/C |
-| slow | 26 | −3 (1, 3) | 0.15 mV | 5.48 ppm/C |
-| fast | 36 | +6 (0, 6) | 0.29 mV | 10.93 ppm/C |
+| tt | 31 | +1 (0, 1) | 0.27 mV | 7.18 ppm/C |
+| slow | 26 | −3 (1, 3) | 0.15 mV | 5.78 ppm/C |
+| fast | 36 | +6 (0, 6) | 0.29 mV | 11.26 ppm/C |
 
 Over the 300 mismatch samples at tt (trim-mismatch run) ptat_code ranged from 20 to 41 and the knee code from −10 to
 +10, 92 samples negative; no sample needed an end of either range.

@@ -878,8 +878,8 @@ no retry. Each of the 16 mismatch samples of the two signoff trim runs went thro
 31 ops at 100 C, with no fallback and no retry. `make fresh-trim` took 48.5 s, the clone's environment included.
 The other benches that include the guess (stability, psrr and startup at the three corners, the model bench at tt
 with 0.0347 mV) agree with the README's rounded figures. The frequency of the smallest rejection at slow and fast
-is 178 and 100 kHz here and from the landed guess, against 158 and 126 kHz in the README. ripple_shift moved as explained above: −0.018 /
-−0.020 mV at tt and +0.018 / +0.036 mV at fast, where the README has +0.004 / +0.002 and +0.009 / +0.027 mV, and
+is 178 and 100 kHz here and from the landed guess, against 158 and 126 kHz in the landed README. ripple_shift moved as explained above: −0.018 /
+−0.020 mV at tt and +0.018 / +0.036 mV at fast, where the landed README had +0.004 / +0.002 and +0.009 / +0.027 mV, and
 slow is unchanged. `signoff run
 signoff/hemcurve.toml --only spec` then passed all 15 rows (vout_mismatch 0.005736, ripple_shift 0.0357 mV), and
 none of its logs mentions a transient op.
