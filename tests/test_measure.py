@@ -132,11 +132,11 @@ def startup_wave(time, v_op, excursions):
     return vout
 
 
-def write_run(folder, time, vout, vsrc, v_op):
+def write_run(folder, time, vout, vsrc, v_op, name="startup.dat"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "oppoint.dat").write_text(f" {1.2:.8e}  {v_op:.8e} \n")
     rows = [f" {t:.8e}  {v:.8e}  {t:.8e}  {s:.8e} " for t, v, s in zip(time, vout, vsrc)]
-    (folder / "startup.dat").write_text("\n".join(rows) + "\n")
+    (folder / name).write_text("\n".join(rows) + "\n")
 
 
 TIME = np.round(np.linspace(0, 100e-6, 1001), 12)
@@ -282,13 +282,6 @@ def dropout_wave(time, v_op, excursions=()):
     return vout
 
 
-def write_dropout(folder, time, vout, vsrc, v_op):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "oppoint.dat").write_text(f" {1.2:.8e}  {v_op:.8e} \n")
-    rows = [f" {t:.8e}  {v:.8e}  {t:.8e}  {s:.8e} " for t, v, s in zip(time, vout, vsrc)]
-    (folder / "restart.dat").write_text("\n".join(rows) + "\n")
-
-
 def test_dropout_times_known_answer():
     assert dropout_times(DROP_TIME, dropout_supply(DROP_TIME)) == pytest.approx((T_DROP, T_BACK), abs=1e-12)
     long_off = dropout_supply(DROP_TIME, off=20e-6)
@@ -312,7 +305,8 @@ def test_dropout_times_fail(supply):
     ([(120e-6, 0.985), (130e-6, 1.015)], 130.0 - T0_BACK * 1e6),
 ])
 def test_dropout_command_known_answers(tmp_path, excursions, settle):
-    write_dropout(tmp_path, DROP_TIME, dropout_wave(DROP_TIME, 0.6, excursions), dropout_supply(DROP_TIME), 0.6)
+    write_run(tmp_path, DROP_TIME, dropout_wave(DROP_TIME, 0.6, excursions), dropout_supply(DROP_TIME), 0.6,
+              "restart.dat")
     done = run_measure("dropout", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["settle_us"] == pytest.approx(settle, abs=1e-3)
@@ -320,7 +314,7 @@ def test_dropout_command_known_answers(tmp_path, excursions, settle):
 
 def test_dropout_command_peak_after_the_return(tmp_path):
     vout = dropout_wave(DROP_TIME, 0.6, [(10e-6, 1.2), (100e-6, 1.05)])  # the first bump is before the dropout
-    write_dropout(tmp_path, DROP_TIME, vout, dropout_supply(DROP_TIME), 0.6)
+    write_run(tmp_path, DROP_TIME, vout, dropout_supply(DROP_TIME), 0.6, "restart.dat")
     done = run_measure("dropout", tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RAMP="1u", SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["peak_v"] == pytest.approx(0.63, abs=1e-5)
@@ -340,7 +334,7 @@ def test_dropout_command_fails(tmp_path, spoil):
                          [0, VDD, VDD, 0, 0, VDD, VDD])
     elif spoil == "ends_outside":
         vout = np.where(DROP_TIME > 150e-6, 0.64, vout)
-    write_dropout(tmp_path, DROP_TIME, vout, vsrc, 0.6)
+    write_run(tmp_path, DROP_TIME, vout, vsrc, 0.6, "restart.dat")
     restart = tmp_path / "restart.dat"
     if spoil == "missing":
         restart.unlink()
