@@ -20,10 +20,10 @@ XMkickonn kick_on khold vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 * supply, so the bank starts a little below its working current at 1.08 V and a little above it at 1.32 V. Once
 * khold rises every switch opens and Mtie holds g, Rrep and Rkick at vss. Left floating there, those nodes stopped
 * Newton in the trim search's temperature sweeps.
-XMrepsw rep_top khold vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 $ thick oxide, pA into vgp while open
+XMrepsw rep_top khold vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 $ wide, so its drop leaves the replica near the bank
 XMrep g g rep_top rep_top sg13_lv_pmos w=20u l=6u ng=4 $ four bank units at the bank's W/L
 XRrep g rep_low vss rppd w=1u l=360u b=0 $ rppd as the core, so the kick current tracks the working current
-XMrepoff rep_low kick_on vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ thick oxide, pA out of vgp while open
+XMrepoff rep_low kick_on vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 XMkick kick_r khold vgp vgp sg13_lv_pmos w=2u l=0.3u ng=1 $ own well on vgp, so no body effect and no source junction
 XRkick kick_r g vss rppd w=0.5u l=190u b=0 $ 100 kohm, so 0.5 uA of the amplifier moves vgp by 50 mV
 XMtie g khold vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ weak, so it cannot pull vgp down through the switch while khold rises
