@@ -658,6 +658,9 @@ supply.
 
 ### Mismatch runs of the trim search, second release
 
+These runs are of the second-release circuit with the clamped kick. The start-up of the next section added devices,
+so its fixed-seed samples are drawn anew and none of these runs has been repeated on it.
+
 **300 samples at tt.** `make trim-mismatch` (`signoff sim signoff/hemcurve.toml trim --corner tt --samples 300`,
 fixed seeds 1 to 300, extracted core, 2 h 20 min on 8 cores, partly shared with other runs); codes counted from each
 sample's command.log:
