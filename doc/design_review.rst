@@ -258,3 +258,9 @@ these cases, numbered on from DR-17.
        and supply-rejection rows.
      - ``make ratio-sweep`` (tt); vout_mismatch on three draws (0.00574, 0.00459, 0.00596 against 0.00666);
        ``make trim-mismatch`` (300 samples at tt) and 40-sample trims at slow and fast, in doc/design_notes.md.
+   * - DR-20
+     - low
+     - At fast the knee moves the 25 C output; with comp_sign high the switches' gate current makes the code
+       non-monotonic.
+     - Datasheet: step 1 holds knee code +8; step 2 reads every code.
+     - Trim search, ``benches/trim.py``.

@@ -6,11 +6,11 @@ from the 1.2 V core rail (1.08 to 1.32 V) over 0 to 110 C and drives a 5 pF moni
 The core is a current-mode (Banba) reference on npn13G2 transistors and rppd resistors. A folded-cascode amplifier
 with an NMOS input pair holds the two diode branches at one voltage through a common-centroid PMOS bank, and the
 output is the sum of bank, PTAT-DAC and knee currents in one resistor. A first-order reference bows down at both ends
-of the range, so a knee branch adds max(0, PTAT − CTAT) to the output sum above about 50 C (piecewise-linear
-curvature compensation); comp_sign turns the knee round, so that it takes the same current out of the sum. The
-start-up senses real HBT current, pulls the bank on until it flows, without overshoot, and then frees the knee
-branch. Static codes trim the part: ptat_code sets the output to 0.600 V at 25 C, then the signed knee code
-(comp_sign with comp_code, −15 to +15) from a reading at 100 C.
+of the range, so a knee branch adds max(0, PTAT − CTAT) to the output sum above about 50 C at the typical corner, and
+from lower temperatures at the fast corner (piecewise-linear curvature compensation); comp_sign turns the knee round,
+so that it takes the same current out of the sum. The start-up senses real HBT current, pulls the bank on until it
+flows, without overshoot, and then frees the knee branch. Static codes trim the part: ptat_code sets the output to
+0.600 V at 25 C, then the signed knee code (comp_sign with comp_code, −15 to +15) from a reading at 100 C.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, operating conditions, electrical characteristics over
 the corners, the trim procedure and the main curves. model/hemcurve_ref.sv is the real-number SystemVerilog model
@@ -172,7 +172,7 @@ best figure and the reason it is open.
   every ptat_code (20 to 41) and knee code (−10 to +10) inside its range.
 - Not met, and not rows: the aims of a trimmed TC at or below 5 ppm/C at every corner (7.18, 5.78 and 11.26 ppm/C
   at tt, slow and fast) and of at most 5% of 300 samples above 10 ppm/C (44 of 300, 14.7%). The hot end of every trimmed
-  curve rises with the HBTs' junction leakage above about 85 C, which the knee, acting from about 50 C, does not
+  curve rises with the HBTs' junction leakage above about 85 C, which the knee, acting from about 50 C at tt, does not
   follow. The 40-sample trim runs at slow and fast on the second-release circuit have not been run yet.
 - The power-down pin, the noise and output-impedance figures, the other four blocks drawn and the macro with its
   LEF are not built yet.

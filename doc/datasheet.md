@@ -3,17 +3,17 @@
 hemcurve-ref is a 0.600 V voltage reference for on-die voltage and thermal monitors on IHP SG13G2. It runs from the
 1.2 V core rail and drives a 5 pF monitor input directly, without a buffer.
 
-The core is a current-mode (Banba) reference built from npn13G2 transistors and rppd resistors. Q1 (24 units) and
-Q2 (192 units) carry currents in a 3:1 ratio, and a folded-cascode amplifier with an NMOS input pair holds their two
-branch nodes at one voltage through a common-centroid PMOS bank. The output is the sum of the bank, PTAT-DAC and
-knee currents in one resistor. A first-order reference bows down at both ends of the temperature range, so a knee
-branch adds max(0, PTAT − CTAT) to the output sum, soft from about 40 C and strong above 60 C (piecewise-linear
-curvature compensation); with comp_sign high the same current is taken out of the sum instead. The start-up
-circuit senses real HBT current and, until it flows, pulls the bank gate towards a replica of the bank's unit
-device that carries a resistor's current, so the bank comes up near its working current without overshoot. It then
-frees the knee branch. A reset after a fast supply rise clears what a supply dropout leaves charged, so a restart
-behaves as a start-up from zero. Static codes trim the part: ptat_code sets the PTAT weight, and comp_sign with comp_code the signed
-knee strength.
+The core is a current-mode (Banba) reference built from npn13G2 transistors and rppd resistors. Q1 (24 units) and Q2
+(192 units) carry currents in a 3:1 ratio, and a folded-cascode amplifier with an NMOS input pair holds their two
+branch nodes at one voltage through a common-centroid PMOS bank. The output is the sum of the bank, PTAT-DAC and knee
+currents in one resistor. A first-order reference bows down at both ends of the temperature range, so a knee branch
+adds max(0, PTAT − CTAT) to the output sum, at the typical corner soft from about 40 C and strong above 60 C, and from
+lower temperatures at the fast corner (piecewise-linear curvature compensation); with comp_sign high the same current
+is taken out of the sum instead. The start-up circuit senses real HBT current and, until it flows, pulls the bank gate
+towards a replica of the bank's unit device that carries a resistor's current, so the bank comes up near its working
+current without overshoot. It then frees the knee branch. A reset after a fast supply rise clears what a supply
+dropout leaves charged, so a restart behaves as a start-up from zero. Static codes trim the part: ptat_code sets the
+PTAT weight, and comp_sign with comp_code the signed knee strength.
 
 ## Pins
 
@@ -119,8 +119,8 @@ The part is trimmed in two steps at its operating supply. The knee code is signe
 code sets comp_sign and its magnitude on comp_code. On a tie the code of smaller magnitude wins, then the lower one.
 
 1. At 25 C, every ptat_code is applied and vref is read. The code whose reading is nearest 0.600 V is kept, and
-   its reading is noted as V25. The knee code may be at any value in this step, because the knee moves the output
-   by under 0.1 mV at 25 C (the trim search holds it at +8).
+   its reading is noted as V25. In this step the knee code is held at +8, as the trim search does, because at the
+   fast corner the knee already moves the 25 C output.
 2. At 100 C, with that ptat_code, every signed knee code is applied and vref is read. The code whose reading is
    nearest V25 is kept.
 
@@ -173,6 +173,8 @@ vref from 0 to 110 C at the trimmed codes of each corner, at the corner's supply
 
 Current of the knee branch from 0 to 110 C at tt, the current that comp_code scales into the output (model run,
 extracted core). comp_code k passes k/160 of it into vref, or takes K_NEG times that out with comp_sign high.
+With comp_sign high at the fast corner the code is not monotonic, because the gate current of the code switches adds
+to every enabled bit, so step 2 reads every code.
 
 ![Start-up on the 1 µs ramp](startup_1u.png)
 
